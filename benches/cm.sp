@@ -22,10 +22,10 @@ falmix IF common mode with the LO running
 .control
 run
 
-* Average the common mode over the last two 100 ns windows (200 LO cycles each)
+* Average the common mode over two 100 ns windows 0.5 us apart (200 LO cycles each)
 let cm = (v(IFP) + v(IFN)) / 2
 meas tran cm_late avg cm from=1.4u to=1.5u
-meas tran cm_early avg cm from=1.3u to=1.4u
+meas tran cm_early avg cm from=0.9u to=1.0u
 meas tran vctrl avg v(xdut.VCTRL) from=1.4u to=1.5u
 let settle = abs(cm_late - cm_early) * 1e3
 echo "if_cm_v = $&cm_late"

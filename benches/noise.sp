@@ -27,7 +27,8 @@ EIN NN VB NP VB -1
 RGP NP GP 25 temp=16.85
 RGN NN GN 25 temp=16.85
 
-.noise v(IFP, IFN) VIN lin 2 500k 20Meg
+* One summary point a frequency gives every source its own output density
+.noise v(IFP, IFN) VIN lin 2 500k 20Meg 1
 
 .control
 run
@@ -39,7 +40,11 @@ let frozen = inoise_spectrum^2 / source
 let nf = 10 * log10(frozen * pi^2 / 8)
 let nf_500k = nf[0]
 let nf_20meg = nf[1]
-echo "nf_dsb_db = $&nf_500k"
+echo "nf_frozen_db = $&nf_500k"
 echo "nf_dsb_20meg_db = $&nf_20meg"
+
+* Every source's share at the IF, for the running-mixer split in the post
+set filetype=ascii
+write noise.raw
 .endc
 .end

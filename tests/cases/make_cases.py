@@ -58,6 +58,44 @@ def main():
     (HERE / "short.dat").write_text("\n".join(good[:1000]) + "\n")
     print("wrote short.dat: ends before the window")
 
+    noise_cases()
+
+
+def write_raw(name, vectors, comment, cut=0):
+    # ASCII raw file as ngspice writes a noise plot, optionally cut short by some lines
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: noise split case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{vector}\tvoltage-density" for index, vector in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        for index, vector in enumerate(names):
+            prefix = f" {point}" if index == 0 else ""
+            lines.append(f"{prefix}\t{vectors[vector][point]:.15e}")
+    if cut:
+        lines = lines[:-cut]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}: {comment}")
+
+
+def noise_cases():
+    # Source, one gm device with a flicker part and one load device, at 500 kHz and 20 MHz
+    vectors = {
+        "frequency": [500e3, 20e6],
+        "onoise_spectrum": [22 ** 0.5 * 1e-9, 7 ** 0.5 * 1e-9],
+        "onoise_rgp": [1e-9, 1e-9],
+        "onoise_rgn": [1e-9, 1e-9],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos": [4e-9, 2e-9],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos_flicker": [12 ** 0.5 * 1e-9, 0.0],
+        "onoise_n.xcore.xload.xmpp.nsg13_lv_pmos": [2e-9, 1e-9],
+    }
+    write_raw("noise_split.raw", vectors, "noise summary with a known split")
+    write_raw("noise_cut.raw", vectors, "the same cut short by two values", cut=2)
+    stray = dict(vectors)
+    stray["onoise_n.xstray.xm9.nsg13_lv_nmos"] = [0.0, 0.0]
+    write_raw("noise_stray.raw", stray, "the same with a device in no group")
+
 
 if __name__ == "__main__":
     main()

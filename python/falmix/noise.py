@@ -1,0 +1,127 @@
+"""Noise split for the running mixer from a frozen-quad .noise summary."""
+
+import math
+
+import numpy as np
+
+from .records import RecordError
+
+
+def read_ascii_raw(path):
+    """Return the frequency axis and every vector of an ASCII ngspice raw file, by name."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from error
+
+    # Read the header
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise RecordError(f"{path}: no variable or point count in the header") from error
+    if header.get("Flags", "real") != "real":
+        raise RecordError(f"{path}: {header['Flags']} data, real expected")
+
+    # Read the variable names
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise RecordError(f"{path}: garbled variable line '{line}'")
+        names.append(fields[1])
+    index += 1 + count
+    if len(names) != count or index >= len(lines) or not lines[index].startswith("Values:"):
+        raise RecordError(f"{path}: variable list cut short")
+
+    # Read the values, point by point
+    numbers = []
+    for line in lines[index + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError as error:
+            raise RecordError(f"{path}: not a number in '{line}'") from error
+    if len(numbers) != count * points:
+        raise RecordError(f"{path}: {len(numbers)} values where {count} x {points} are declared")
+    table = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: value is not finite")
+
+    # Keep the first of any repeated name
+    vectors = {}
+    for column, name in enumerate(names):
+        vectors.setdefault(name, table[:, column])
+    return vectors
+
+
+def device_totals(vectors):
+    """Output noise densities of whole devices, without their separate generators."""
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    totals = {}
+    for name in names:
+        parent = name.rpartition("_")[0]
+        is_part = False
+        while parent:
+            if parent in known:
+                is_part = True
+                break
+            parent = parent.rpartition("_")[0]
+        if not is_part:
+            totals[name[len("onoise_"):]] = vectors[name]
+    return totals
+
+
+def running_split(vectors, source, ahead, behind, source_fraction=1.0, if_index=0, white_index=1):
+    """DSB noise figure with sources ahead of the quad taken white and those behind at the IF.
+
+    source, ahead and behind are lists of name fragments; a device matches the first group
+    that holds one of its fragments. source_fraction is the part of the source resistors'
+    noise that the signal source makes; the rest counts ahead of the quad. Returns
+    (nf_dsb_db, shares) where shares maps each group to its part of the output noise power.
+    """
+    totals = device_totals(vectors)
+    if "onoise_spectrum" not in vectors:
+        raise RecordError("no onoise_spectrum in the record")
+
+    # Every device must belong to one group, and the groups must add up to the total
+    groups = {"source": {}, "ahead": {}, "behind": {}}
+    for name, density in totals.items():
+        for group, fragments in (("source", source), ("ahead", ahead), ("behind", behind)):
+            if any(fragment in name for fragment in fragments):
+                groups[group][name] = density
+                break
+        else:
+            raise RecordError(f"noise source {name} belongs to no group")
+    total = sum(float(d[if_index]) ** 2 for d in totals.values())
+    reported = float(vectors["onoise_spectrum"][if_index]) ** 2
+    if not math.isclose(total, reported, rel_tol=0.02):
+        raise RecordError(f"device noise adds to {total:.4g} V^2/Hz where the total is {reported:.4g}")
+    if not groups["source"]:
+        raise RecordError("no source resistor in the record")
+
+    # Ahead of the quad only the white part survives: scale the white point by the source's gain
+    source_if = sum(float(d[if_index]) ** 2 for d in groups["source"].values())
+    source_white = sum(float(d[white_index]) ** 2 for d in groups["source"].values())
+    gain_ratio = source_if / source_white
+    ahead_white = sum(float(d[white_index]) ** 2 for d in groups["ahead"].values())
+    powers = {
+        "source": source_if * source_fraction,
+        "ahead": ahead_white * gain_ratio + source_if * (1 - source_fraction),
+        "behind": sum(float(d[if_index]) ** 2 for d in groups["behind"].values()),
+    }
+    factor = sum(powers.values()) / powers["source"]
+    nf_dsb_db = 10 * math.log10(factor * math.pi ** 2 / 8)
+    whole = sum(powers.values())
+    shares = {group: power / whole for group, power in powers.items()}
+    return nf_dsb_db, shares

@@ -13,3 +13,6 @@ record (a header of column names, then one row a time point) with an uneven time
 | `truncated.dat` | `tone_clean.dat` cut short in its last row |
 | `garbled.dat` | `tone_clean.dat` with one row that is not numbers |
 | `short.dat` | `tone_clean.dat` ending before the measurement window |
+| `noise_split.raw` | ASCII noise summary: source resistors, one gm device (with its flicker part) and one load device at 500 kHz and 20 MHz, whose split gives F = 10 |
+| `noise_cut.raw` | `noise_split.raw` cut short by two values |
+| `noise_stray.raw` | `noise_split.raw` with a device that belongs to no group |
