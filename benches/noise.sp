@@ -1,11 +1,12 @@
 falmix DSB noise figure estimate at 500 kHz
 
 * Estimate, not a periodic noise analysis: the quad is frozen in one LO state and .noise runs at
-* 500 kHz. At RF the gm gates see the 100 ohm source and the 100 ohm termination in parallel,
-* which the bench gives as 25 ohm a side at 290 K. White noise keeps its power through the +/-1 switching while
-* each sideband converts at 2/pi, so F_DSB is taken as F_frozen * pi^2/8. The frozen quad passes
-* the gm pair's flicker noise straight to the IF, where the running mixer moves it to the LO
-* harmonics, so the 500 kHz figure is pessimistic. The 20 MHz point shows the white-noise floor.
+* 500 kHz and 20 MHz. At RF the gm gates see the 100 ohm source and the 100 ohm termination in
+* parallel, which the bench gives as 25 ohm a side at 290 K. White noise keeps its power through
+* the +/-1 switching while each sideband converts at 2/pi, so F_DSB is taken as F * pi^2/8.
+* The frozen quad would pass the gm pair's flicker noise straight to the IF, where the running
+* mixer moves it to the LO harmonics, so the post takes every source ahead of the quad at its
+* 20 MHz level and every source behind it at 500 kHz. nf_frozen_db is the all-500 kHz figure.
 * The kit's rppd and rsil make thermal noise in .noise: a 400 kohm rppd over a 750 ohm rsil gave
 * 3.51 nV/rtHz against 3.52 nV/rtHz from 4kT(R1||R2).
 
