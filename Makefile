@@ -9,7 +9,7 @@ XSCHEM_OPTS := -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set to
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist test clean
+.PHONY: all netlist test clean crossings
 all: netlist build/spice/core.spice
 
 netlist: $(NETLISTS)
@@ -35,3 +35,7 @@ clean:
 # Recorded long runs: one transistor two-tone at a named corner
 twotone-%: all
 	signoff sim signoff/falmix.toml twotone --corner $* --out build/signoff/twotone-$*
+
+# Recorded long runs: gain, op, stb and kick at the crossings of the ranges
+crossings: all
+	python3 benches/crossings.py --jobs 2
