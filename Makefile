@@ -9,13 +9,13 @@ XSCHEM_OPTS := -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set to
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist test clean crossings
+.PHONY: all netlist test clean crossings twotone-all
 all: netlist build/spice/core.spice
 
 netlist: $(NETLISTS)
 
 # Netlist one leaf at a time: parallel xschem runs can truncate netlists.
-.NOTPARALLEL:
+.NOTPARALLEL: all netlist build/spice/core.spice
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_OPTS) -o ../build/xschem -N $*.spice $*.sch
@@ -32,7 +32,12 @@ test:
 clean:
 	rm -rf build
 
-# Recorded long runs: one transistor two-tone at a named corner
+# Recorded long runs: one transistor two-tone at a named corner, or all five, two at a time
+CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+
+twotone-all: all
+	$(MAKE) -j2 --no-print-directory $(CORNERS:%=twotone-%)
+
 twotone-%: all
 	signoff sim signoff/falmix.toml twotone --corner $* --out build/signoff/twotone-$*
 
