@@ -15,11 +15,12 @@ falmix conversion gain at 50 MHz IF
 * RF -30 dBm at 2.05 GHz, LO 2.0 GHz
 .param rf1_dbm=-30 rf1_hz=2.05e9 rf2_on=0 rf2_dbm=-30 rf2_hz=2.0e9 lo_hz=2.0e9
 .include fixture.spice
+.include copies.spice
 
 .options method=gear reltol=1e-4
 .save v(IFP) v(IFN) v(RFP) v(RFN) i(VDD) v(xdut.xcore.XP) v(xdut.xcore.XN)
 .save v(xdut.LOQP) v(xdut.LOQN)
-.save @n.xdut.xcore.xpdhc.xm1a.nsg13_lv_nmos[ids]
+.save @n.xpdhccopy.xm1a.nsg13_lv_nmos[ids]
 
 * Settle 0.3 us, then a 200 ns window (10 IF cycles, 400 LO cycles)
 .tran 10p 0.51u 0.29u 10p
@@ -33,7 +34,7 @@ run
 meas tran supply avg i(VDD) from=300n to=500n
 meas tran vx_mean avg v(xdut.xcore.XP) from=300n to=500n
 meas tran vx_peak max v(xdut.xcore.XP) from=300n to=500n
-meas tran pdhc_mean avg @n.xdut.xcore.xpdhc.xm1a.nsg13_lv_nmos[ids] from=300n to=500n
+meas tran pdhc_mean avg @n.xpdhccopy.xm1a.nsg13_lv_nmos[ids] from=300n to=500n
 let vds_least = vecmin(min(v(IFP), v(IFN)) - max(v(xdut.xcore.XP), v(xdut.xcore.XN)))
 let lo_swing = vecmax(abs(v(xdut.LOQP) - v(xdut.LOQN)))
 let power = -supply * vdd * 1e3

@@ -14,13 +14,14 @@ falmix operating point at the LO crossing
 * No RF, LO sources at their zero crossing
 .param rf1_dbm=-200 rf1_hz=2.05e9 rf2_on=0 rf2_dbm=-200 rf2_hz=2.0e9 lo_hz=2.0e9
 .include fixture.spice
+.include copies.spice
 
 .control
 op
 
 * Saturation margins of the load PMOS and the OTA
-let load_p = v(xdut.xcore.xload.SP) - v(IFP) - @n.xdut.xcore.xload.xmpp.nsg13_lv_pmos[vdss]
-let load_n = v(xdut.xcore.xload.SN) - v(IFN) - @n.xdut.xcore.xload.xmpn.nsg13_lv_pmos[vdss]
+let load_p = v(xloadcopy.SP) - v(IFP) - @n.xloadcopy.xmpp.nsg13_lv_pmos[vdss]
+let load_n = v(xloadcopy.SN) - v(IFN) - @n.xloadcopy.xmpn.nsg13_lv_pmos[vdss]
 let ota_n = v(xdut.VCTRL) - v(xdut.xcmfb.TAIL) - @n.xdut.xcmfb.xm2.nsg13_lv_nmos[vdss]
 let ota_p = v(VDD) - v(xdut.VCTRL) - @n.xdut.xcmfb.xm4.nsg13_lv_pmos[vdss]
 let ota_tail = v(xdut.xcmfb.TAIL) - @n.xdut.xcmfb.xm5.nsg13_lv_nmos[vdss]
@@ -28,7 +29,9 @@ let load = min(load_p, load_n)
 let ota = min(min(ota_n, ota_p), ota_tail)
 let margin = min(load, ota) * 1e3
 let vctrl = v(xdut.VCTRL)
+let ifcm = (v(IFP) + v(IFN)) / 2
 echo "vctrl_v = $&vctrl"
+echo "if_cm_v = $&ifcm"
 echo "load_pmos_margin_v = $&load"
 echo "ota_out_margin_v = $&ota_n"
 echo "ota_mirror_margin_v = $&ota_p"
