@@ -16,7 +16,9 @@ falmix two-tone IIP3 on transistors
 .include fixture.spice
 
 .options method=gear reltol=1e-4
-.save v(IFP) v(IFN) v(RFSP) v(RFSN)
+.save v(IFP) v(IFN) v(RFSP) v(RFSN) v(xdut.xcore.XP) v(xdut.xcore.XN)
+.save v(xdut.xcore.xload.SP) v(xdut.xcore.xload.SN)
+.save @n.xdut.xcore.xload.xmpp.nsg13_lv_pmos[vdss] @n.xdut.xcore.xload.xmpn.nsg13_lv_pmos[vdss]
 
 * Settle 0.5 us, then a 10 us window (bins of 100 kHz)
 .tran 10p 10.6u 0.5u 15p
@@ -25,6 +27,18 @@ falmix two-tone IIP3 on transistors
 set wr_singlescale
 set wr_vecnames
 run
+
+* Least switch V_DS and load PMOS margin over the window
+let switch_vds = min(v(IFP), v(IFN)) - max(v(xdut.xcore.XP), v(xdut.xcore.XN))
+let margin_p = v(xdut.xcore.xload.SP) - v(IFP) - @n.xdut.xcore.xload.xmpp.nsg13_lv_pmos[vdss]
+let margin_n = v(xdut.xcore.xload.SN) - v(IFN) - @n.xdut.xcore.xload.xmpn.nsg13_lv_pmos[vdss]
+let pmos_margin = min(margin_p, margin_n)
+meas tran switch_least min switch_vds from=0.55u to=10.55u
+meas tran pmos_least min pmos_margin from=0.55u to=10.55u
+let pmos_mv = pmos_least * 1e3
+echo "switch_vds_least_v = $&switch_least"
+echo "pmos_margin_mv = $&pmos_mv"
+
 let ifd = v(IFP) - v(IFN)
 let emf = v(RFSP) - v(RFSN)
 wrdata twotone.dat ifd emf

@@ -76,10 +76,10 @@ C {lab_pin.sym} 3220 330 0 1 {name=l38 lab=SQ}
 C {lab_pin.sym} 3180 300 0 0 {name=l39 lab=VQG}
 C {lab_pin.sym} 3220 300 0 1 {name=l40 lab=VSS}
 T {switch replica at 31 uA/um, the density of 0.75 mA in 24 um} 3260 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RQ w=1u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RQ w=1u l=12.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l41 lab=SQ}
 C {lab_pin.sym} 0 630 0 1 {name=l42 lab=VSS}
-T {4 kohm, 0.24 V stands for V_X at the LO crossing, VQG near 0.9 V} 60 650 0 0 0.2 0.2 {}
+T {3.3 kohm, 0.21 V stands for V_X at the LO crossing, VQG near 0.86 V} 60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MP3 l=2u w=22u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 1 {name=l43 lab=VLB}
 C {lab_pin.sym} 820 570 0 1 {name=l44 lab=VDD}
