@@ -71,7 +71,7 @@ C {lab_pin.sym} 170 -280 0 0 {name=l37 lab=TAIL}
 C {lab_pin.sym} 130 -250 0 0 {name=l38 lab=NBOTA}
 C {lab_pin.sym} 170 -220 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 170 -250 0 0 {name=l40 lab=VSS}
-T {15 uA, six units of the bias diode, for the crossover with the wider load PMOS} 190 -300 0 0 0.2 0.2 {}
+T {15 uA, six units of the bias diode, holds T/(1+T) within 3 deg at 400 kHz} 190 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -500 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -530 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 600 -470 0 0 {name=l42 lab=VCTRL}

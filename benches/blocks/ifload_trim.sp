@@ -42,14 +42,8 @@ vctrlh vctrlh 0 0.6 ac 1
 .control
 * keep results in the constant plot so that they outlive each analysis
 setplot const
-let codes = vector(5)
-let codes[0] = 0
-let codes[1] = 15
-let codes[2] = 16
-let codes[3] = 17
-let codes[4] = 31
-let offset_mv = vector(5)
-let share_pct = vector(5)
+let offset_mv = vector(32)
+let share_pct = vector(32)
 
 * drive the second load at the loop's VCTRL for code 16
 op
@@ -60,8 +54,8 @@ alter vctrlh dc = vctrl16
 echo "vctrl16 = $&vctrl16"
 
 let k = 0
-while k < 5
-  let code = codes[k]
+while k < 32
+  let code = k
   let bit4 = floor(code / 16)
   let bit3 = floor(code / 8) - 2 * floor(code / 16)
   let bit2 = floor(code / 4) - 2 * floor(code / 8)
@@ -91,15 +85,20 @@ while k < 5
   let k = k + 1
 end
 
-* reduce the five codes to LSB and range
-let lsb_pct = (share_pct[3] - share_pct[1]) / 2
-let lsb_offset_mv = (offset_mv[3] - offset_mv[1]) / 2
-let range_up_pct = share_pct[4] - share_pct[2]
-let range_down_pct = share_pct[2] - share_pct[0]
-let balance16_pct = share_pct[2]
-let offset16_mv = offset_mv[2]
+* reduce the 32 codes to LSB, step spread and range
+let lsb_pct = (share_pct[17] - share_pct[15]) / 2
+let lsb_offset_mv = (offset_mv[17] - offset_mv[15]) / 2
+let steps = share_pct[1,31] - share_pct[0,30]
+let step_max_pct = vecmax(steps)
+let step_min_pct = vecmin(steps)
+let range_up_pct = share_pct[31] - share_pct[16]
+let range_down_pct = share_pct[16] - share_pct[0]
+let balance16_pct = share_pct[16]
+let offset16_mv = offset_mv[16]
 echo "lsb_pct = $&lsb_pct"
 echo "lsb_offset_mv = $&lsb_offset_mv"
+echo "step_max_pct = $&step_max_pct"
+echo "step_min_pct = $&step_min_pct"
 echo "range_up_pct = $&range_up_pct"
 echo "range_down_pct = $&range_down_pct"
 echo "balance16_pct = $&balance16_pct"
