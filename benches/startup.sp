@@ -18,12 +18,12 @@ VDD VDD 0 pwl(0 0 100n {vdd})
 IREF VDD IREF 20u
 VVCM VCM 0 {vcm}
 
-* Trim pins at code 16, following the supply
-BTRIM4 TRIM4 0 v=v(VDD)
-VTRIM3 TRIM3 0 0
-VTRIM2 TRIM2 0 0
-VTRIM1 TRIM1 0 0
-VTRIM0 TRIM0 0 0
+* Trim pins at the balanced code 15, following the supply
+VTRIM4 TRIM4 0 0
+BTRIM3 TRIM3 0 v=v(VDD)
+BTRIM2 TRIM2 0 v=v(VDD)
+BTRIM1 TRIM1 0 v=v(VDD)
+BTRIM0 TRIM0 0 v=v(VDD)
 
 * RF pins terminated, LO 0 dBm from 100 ohm
 RRFP RFP 0 50

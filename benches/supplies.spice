@@ -5,12 +5,12 @@ VDD VDD 0 {vdd}
 IREF VDD IREF 20u
 VVCM VCM 0 {vcm}
 
-* Trim pins at code 16
-VTRIM4 TRIM4 0 {vdd}
-VTRIM3 TRIM3 0 0
-VTRIM2 TRIM2 0 0
-VTRIM1 TRIM1 0 0
-VTRIM0 TRIM0 0 0
+* Trim pins at the balanced code 15
+VTRIM4 TRIM4 0 0
+VTRIM3 TRIM3 0 {vdd}
+VTRIM2 TRIM2 0 {vdd}
+VTRIM1 TRIM1 0 {vdd}
+VTRIM0 TRIM0 0 {vdd}
 
 * Next stage
 CNEXTP IFP 0 1p

@@ -97,10 +97,10 @@ C {lab_pin.sym} 1500 230 0 0 {name=l52 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1750 200 0 0 {name=CSN model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1750 170 0 0 {name=l53 lab=SN}
 C {lab_pin.sym} 1750 230 0 0 {name=l54 lab=VSS}
-T {trim copy held at code 16} 1800 -550 0 0 0.3 0.3 {}
+T {trim copy held at code 15} 1800 -550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MTN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -370 0 0 {name=l55 lab=TN0}
-C {lab_pin.sym} 1780 -400 0 0 {name=l56 lab=VDD}
+C {lab_pin.sym} 1780 -400 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 1820 -430 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1820 -400 0 0 {name=l58 lab=VDD}
 C {sg13g2_pr/rppd.sym} 1820 -280 0 0 {name=RTN0 w=1u l=10.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1820 -310 0 0 {name=l59 lab=TN0}
 C {lab_pin.sym} 1820 -250 0 0 {name=l60 lab=SN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -400 0 0 {name=MTN1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2000 -370 0 0 {name=l61 lab=TN1}
-C {lab_pin.sym} 1960 -400 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 1960 -400 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 2000 -430 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 2000 -400 0 0 {name=l64 lab=VDD}
 C {sg13g2_pr/rppd.sym} 2000 -280 0 0 {name=RTN1 w=2u l=10.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 2000 -310 0 0 {name=l65 lab=TN1}
 C {lab_pin.sym} 2000 -250 0 0 {name=l66 lab=SN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -400 0 0 {name=MTN2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 -370 0 0 {name=l67 lab=TN2}
-C {lab_pin.sym} 2140 -400 0 0 {name=l68 lab=VDD}
+C {lab_pin.sym} 2140 -400 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 2180 -430 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 2180 -400 0 0 {name=l70 lab=VDD}
 C {sg13g2_pr/rppd.sym} 2180 -280 0 0 {name=RTN2 w=4u l=10.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 2180 -310 0 0 {name=l71 lab=TN2}
 C {lab_pin.sym} 2180 -250 0 0 {name=l72 lab=SN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 -400 0 0 {name=MTN3 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 -370 0 0 {name=l73 lab=TN3}
-C {lab_pin.sym} 2320 -400 0 0 {name=l74 lab=VDD}
+C {lab_pin.sym} 2320 -400 0 0 {name=l74 lab=VSS}
 C {lab_pin.sym} 2360 -430 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 2360 -400 0 0 {name=l76 lab=VDD}
 C {sg13g2_pr/rppd.sym} 2360 -280 0 0 {name=RTN3 w=8u l=10.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2360 -310 0 0 {name=l77 lab=TN3}
 C {lab_pin.sym} 2360 -250 0 0 {name=l78 lab=SN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -400 0 0 {name=MTN4 l=0.13u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 -370 0 0 {name=l79 lab=TN4}
-C {lab_pin.sym} 2500 -400 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 2500 -400 0 0 {name=l80 lab=VDD}
 C {lab_pin.sym} 2540 -430 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 2540 -400 0 0 {name=l82 lab=VDD}
 C {sg13g2_pr/rppd.sym} 2540 -280 0 0 {name=RTN4 w=16u l=10.1u model=rppd body=VSS spiceprefix=X b=0 m=1}

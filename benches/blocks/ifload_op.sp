@@ -9,14 +9,14 @@ IF load and CMFB operating point
 .temp 27
 .options method=gear reltol=1e-4
 
-* set supply, reference and trim code 16
+* set supply, reference and the balanced trim code 15
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-vt4 trim4 0 {vdd}
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+vt4 trim4 0 0
+vt3 trim3 0 {vdd}
+vt2 trim2 0 {vdd}
+vt1 trim1 0 {vdd}
+vt0 trim0 0 {vdd}
 
 * bias the OTA tail as the bias block does
 ibias vdd nbota 2.5u

@@ -9,14 +9,14 @@ IF load balance trim
 .temp 27
 .options method=gear reltol=1e-4
 
-* set supply, reference and trim code 16
+* set supply, reference and the balanced trim code 15
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
-vt4 trim4 0 {vdd}
-vt3 trim3 0 0
-vt2 trim2 0 0
-vt1 trim1 0 0
-vt0 trim0 0 0
+vt4 trim4 0 0
+vt3 trim3 0 {vdd}
+vt2 trim2 0 {vdd}
+vt1 trim1 0 {vdd}
+vt0 trim0 0 {vdd}
 
 * bias the OTA tail as the bias block does
 ibias vdd nbota 2.5u
@@ -45,13 +45,13 @@ setplot const
 let offset_mv = vector(32)
 let share_pct = vector(32)
 
-* drive the second load at the loop's VCTRL for code 16
+* drive the second load at the loop's VCTRL for code 15
 op
 setplot const
-let vctrl16 = op1.v(vctrl)
+let vctrl15 = op1.v(vctrl)
 let vdd_level = op1.v(vdd)
-alter vctrlh dc = vctrl16
-echo "vctrl16 = $&vctrl16"
+alter vctrlh dc = vctrl15
+echo "vctrl15 = $&vctrl15"
 
 let k = 0
 while k < 32
@@ -86,22 +86,22 @@ while k < 32
 end
 
 * reduce the 32 codes to LSB, step spread and range
-let lsb_pct = (share_pct[17] - share_pct[15]) / 2
-let lsb_offset_mv = (offset_mv[17] - offset_mv[15]) / 2
+let lsb_pct = (share_pct[16] - share_pct[14]) / 2
+let lsb_offset_mv = (offset_mv[16] - offset_mv[14]) / 2
 let steps = share_pct[1,31] - share_pct[0,30]
 let step_max_pct = vecmax(steps)
 let step_min_pct = vecmin(steps)
-let range_up_pct = share_pct[31] - share_pct[16]
-let range_down_pct = share_pct[16] - share_pct[0]
-let balance16_pct = share_pct[16]
-let offset16_mv = offset_mv[16]
+let range_up_pct = share_pct[31] - share_pct[15]
+let range_down_pct = share_pct[15] - share_pct[0]
+let balance15_pct = share_pct[15]
+let offset15_mv = offset_mv[15]
 echo "lsb_pct = $&lsb_pct"
 echo "lsb_offset_mv = $&lsb_offset_mv"
 echo "step_max_pct = $&step_max_pct"
 echo "step_min_pct = $&step_min_pct"
 echo "range_up_pct = $&range_up_pct"
 echo "range_down_pct = $&range_down_pct"
-echo "balance16_pct = $&balance16_pct"
-echo "offset16_mv = $&offset16_mv"
+echo "balance15_pct = $&balance15_pct"
+echo "offset15_mv = $&offset15_mv"
 .endc
 .end
