@@ -35,3 +35,22 @@ clean:
 # Recorded long runs: one transistor two-tone at a named corner
 twotone-%: all
 	signoff sim signoff/falmix.toml twotone --corner $* --out build/signoff/twotone-$*
+
+# Drawn core: Magic generators, then EXTBlock over the rppd bodies
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+all: build/layout/core.gds
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/core.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Picture of the drawn core, committed
+doc/core.png: build/layout/core.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 900

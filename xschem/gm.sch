@@ -16,19 +16,15 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=GN}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
 T {1.5 mA at gm/ID 9 (12.8 mS), 5 um fingers as in the VB replica} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=XP}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
 T {XP wiring to quad and pdhc, estimate} 640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 170 0 1 {name=l11 lab=XN}
 C {lab_pin.sym} 600 230 0 1 {name=l12 lab=VSS}
 T {XN wiring to quad and pdhc, estimate} 640 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 370 0 1 {name=l13 lab=GP}
 C {lab_pin.sym} 600 430 0 1 {name=l14 lab=VSS}
 T {GP wiring from rfin, estimate} 640 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 570 0 1 {name=l15 lab=GN}
 C {lab_pin.sym} 600 630 0 1 {name=l16 lab=VSS}
 T {GN wiring from rfin, estimate} 640 590 0 0 0.2 0.2 {}

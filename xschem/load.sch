@@ -29,11 +29,9 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=VCTRL}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=SP}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=SP}
 T {Vov 0.175 V at 1.12 mA, ss_hot; L 0.5u for mismatch} 240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 200 0 0 {name=CWP model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 100 170 0 0 {name=l9 lab=IFP}
 C {lab_pin.sym} 100 230 0 0 {name=l10 lab=VSS}
 T {IF route} 140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 350 200 0 0 {name=CSP model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 350 170 0 0 {name=l11 lab=SP}
 C {lab_pin.sym} 350 230 0 0 {name=l12 lab=VSS}
 T {source route} 390 150 0 0 0.2 0.2 {}
@@ -91,10 +89,8 @@ C {lab_pin.sym} 1620 30 0 0 {name=l47 lab=IFN}
 C {lab_pin.sym} 1580 0 0 0 {name=l48 lab=VCTRL}
 C {lab_pin.sym} 1620 -30 0 0 {name=l49 lab=SN}
 C {lab_pin.sym} 1620 0 0 0 {name=l50 lab=SN}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CWN model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l51 lab=IFN}
 C {lab_pin.sym} 1500 230 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1750 200 0 0 {name=CSN model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1750 170 0 0 {name=l53 lab=SN}
 C {lab_pin.sym} 1750 230 0 0 {name=l54 lab=VSS}
 T {trim copy held at code 16} 1800 -550 0 0 0.3 0.3 {}

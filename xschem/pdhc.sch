@@ -32,11 +32,9 @@ C {sg13g2_pr/rppd.sym} 1200 200 0 0 {name=R2 w=0.5u l=110u model=rppd body=VSS s
 C {lab_pin.sym} 1200 170 0 1 {name=l15 lab=GAN}
 C {lab_pin.sym} 1200 230 0 1 {name=l16 lab=VBA}
 T {56 kohm, at least 50 kohm at res_bcs, coupling corner near 6 MHz} 1240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=GAP}
 C {lab_pin.sym} 1600 30 0 1 {name=l18 lab=VSS}
 T {gate wiring, estimate} 1640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 1 {name=l19 lab=GAN}
 C {lab_pin.sym} 1600 230 0 1 {name=l20 lab=VSS}
 T {gate wiring, estimate} 1640 190 0 0 0.2 0.2 {}

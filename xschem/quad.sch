@@ -28,11 +28,9 @@ C {lab_pin.sym} -20 600 0 0 {name=l14 lab=LOQP}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=XN}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSS}
 T {widest allowed (3 um fingers), because the IF swing at the drains sets IIP3} 60 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l17 lab=LOQP}
 C {lab_pin.sym} 600 30 0 1 {name=l18 lab=VSS}
 T {LOQP gate wiring, estimate} 640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 170 0 1 {name=l19 lab=LOQN}
 C {lab_pin.sym} 600 230 0 1 {name=l20 lab=VSS}
 T {LOQN gate wiring, estimate} 640 190 0 0 0.2 0.2 {}

@@ -1,0 +1,420 @@
+# falmix core layout
+
+# Device sizes: total width, length and fingers, as in the leaves
+set gm_w 60;     set gm_l 0.2;    set gm_nf 12
+set pd_w 12;     set pd_l 0.2;    set pd_nf 8
+set pdc_w 18;    set pdc_l 18
+set pdr_w 0.5;   set pdr_l 110;   set pdr_seg 8
+set qd_w 30;     set qd_l 0.13;   set qd_nf 10
+set qdum_w 12;   set qdum_nf 4
+set pm_w 500;    set pm_l 0.5;    set pm_nf 50
+set rl_kind rsil; set rl_w 2;     set rl_l 214;   set rl_seg 4
+set rs_kind rsil; set rs_w 4;     set rs_l 37.15; set rs_seg 2
+set rd_kind rppd; set rd_w 0;     set rd_l 12.7;  set rd_seg 2
+set tr_w 1.0;    set tr_l 31.35
+set tp_wf 4;     set tp_l 0.13
+set inv_pw 1;    set inv_nw 0.5;  set inv_l 0.13
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+foreach old [glob -nocomplain *.mag] { file delete $old }
+drc off
+snap internal
+load core -force
+set devices {}
+set drops {}
+set buses {}
+set ytop 0
+
+# Paint helpers, in microns
+proc rect {layer x0 y0 x1 y1} {
+    box [expr {min($x0,$x1)}]um [expr {min($y0,$y1)}]um [expr {max($x0,$x1)}]um [expr {max($y0,$y1)}]um
+    paint $layer
+}
+proc pad {layer x y wx wy} {
+    rect $layer [expr {$x - $wx/2.0}] [expr {$y - $wy/2.0}] [expr {$x + $wx/2.0}] [expr {$y + $wy/2.0}]
+}
+
+# Place a generated cell with its centre at x y
+proc place {name gen x y args} {
+    global devices
+    box 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    set b [box values]
+    set wx [expr {[lindex $b 2] - [lindex $b 0]}]
+    set wy [expr {[lindex $b 3] - [lindex $b 1]}]
+    move to [expr {$x - $wx/2.0}]um [expr {$y - $wy/2.0}]um
+    select clear
+    lappend devices $name
+    return [list $wx $wy]
+}
+
+# Request an M3 drop from x y to the nearest bus of net, up or down.
+# From Metal1 the Metal2 pad and the drop start lie outward, clear of the device's bars.
+proc drop {net x y dir {from m2}} {
+    global drops
+    set s [expr {$dir eq "up" ? 1 : -1}]
+    switch $from {
+        m1 {
+            pad via1 $x $y 0.29 0.21
+            rect metal2 [expr {$x - 0.15}] [expr {$y - $s * 0.105}] [expr {$x + 0.15}] [expr {$y + $s * 0.5}]
+            lappend drops [list $net $x [expr {$y + $s * 0.3}] $dir via2]
+        }
+        m2 { lappend drops [list $net $x $y $dir via2] }
+        m4 { lappend drops [list $net $x $y $dir via3] }
+    }
+}
+
+# MOS geometry: finger pitch, height and width with the guard ring
+proc mos_pitch {l} { expr {$l + 0.38} }
+proc mos_size {wf l nf} { list [expr {$nf * [mos_pitch $l] + 1.94}] [expr {$wf + 2.1}] }
+
+# MOS device: even and odd strips each carry {net dir}; gate is {net dir index ...}; ring is {net dir}.
+# A set on the ring's net is joined to the ring ties in Metal2.
+proc mos {name type wf l nf x y even odd gate ring} {
+    set p [mos_pitch $l]
+    place $name sg13_lv_$type $x $y w $wf l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
+    set x0 [expr {$x - $nf * $p / 2.0}]
+    set rx [expr {$nf * $p / 2.0 + 0.51}]
+    lassign $gate gnet gdir
+    lassign $ring rnet rdir
+
+    # Bar heights: a narrow finger has both bars at its centre, offset away from the gate
+    if {$wf < 1.2} {
+        set s [expr {$gdir eq "up" ? -1 : 1}]
+        set yv $y
+        set ye [expr {$y + $s * 0.105}]; set yo $ye
+    } else {
+        set ye [expr {$y + $wf / 4.0}]; set yo [expr {$y - $wf / 4.0}]
+        set yv {}
+    }
+
+    # A single finger's straps are too small alone
+    if {$nf == 1} {
+        foreach s {-1 1} { pad metal1 $x [expr {$y + $s * ($wf / 2.0 + 0.22)}] 0.6 0.16 }
+    }
+
+    # Gate drops and the strips that they block
+    set blocked {}
+    foreach g [lrange $gate 2 end] {
+        set gx [expr {$x0 + ($g + 0.5) * $p}]
+        set gy [expr {$gdir eq "up" ? $y + $wf / 2.0 + 0.22 : $y - $wf / 2.0 - 0.22}]
+        drop $gnet $gx $gy $gdir m1
+        lappend blocked $gdir:$g $gdir:[expr {$g + 1}]
+    }
+
+    # Source and drain bars on Metal2, drops from every free strip
+    set todo {}
+    foreach {set yb first} [list $even $ye 0 $odd $yo 1] {
+        lassign $set net dir
+        set xa [expr {$x0 + $first * $p - 0.15}]
+        set xb [expr {$x0 + $first * $p + 0.15}]
+        for {set i $first} {$i <= $nf} {incr i 2} {
+            set sx [expr {$x0 + $i * $p}]
+            pad via1 $sx [expr {$yv eq {} ? $yb : $yv}] 0.26 0.29
+            set xb [expr {$sx + 0.15}]
+            if {"$dir:$i" ni $blocked} { lappend todo [list $net $sx $yb $dir] }
+        }
+        if {$net eq $rnet} {
+            if {$first == 0 || $wf >= 1.2} { set xa [expr {$x - $rx}] }
+            if {$first == 1 || $wf >= 1.2} { set xb [expr {$x + $rx}] }
+        }
+        rect metal2 $xa [expr {$yb - 0.25}] $xb [expr {$yb + 0.25}]
+    }
+    foreach t $todo { drop {*}$t }
+
+    # Guard ring ties on both sides
+    foreach side {-1 1} {
+        set tx [expr {$x + $side * $rx}]
+        pad via1 $tx $y 0.21 0.29
+        rect metal2 [expr {$tx - 0.15}] [expr {min($y, $ye, $yo) - 0.25}] [expr {$tx + 0.15}] [expr {max($y, $ye, $yo) + 0.25}]
+        drop $rnet $tx $y $rdir
+    }
+}
+
+# Resistor units: pitch, terminal offset and cell size
+proc res_pitch {kind w} { expr {$w + ($kind eq "rsil" ? 0.18 : 0.48)} }
+proc res_term {kind l} { expr {$l / 2.0 + ($kind eq "rsil" ? 0.2 : 0.245)} }
+proc res_size {kind w l nx} {
+    list [expr {($nx - 1) * [res_pitch $kind $w] + $w + 2.04}] [expr {$l + ($kind eq "rsil" ? 2.74 : 2.98)}]
+}
+
+# Series chain of nx units with both ends at the bottom, joined in Metal1.
+# rsil goes without a guard ring: the generator's ring puts pSD 0.2 um from its EXTBlock (EXTB.c).
+proc chain {name kind w l nx x y neta netb} {
+    set p [res_pitch $kind $w]
+    set t [res_term $kind $l]
+    place $name $kind $x $y w $w l $l nx $nx bar 0 vias 0 guard [expr {$kind eq "rppd"}]
+    set x0 [expr {$x - ($nx - 1) * $p / 2.0}]
+    for {set i 0} {$i < $nx - 1} {incr i} {
+        set yj [expr {$i % 2 ? $y - $t : $y + $t}]
+        rect metal1 [expr {$x0 + $i * $p}] [expr {$yj - 0.105}] [expr {$x0 + ($i + 1) * $p}] [expr {$yj + 0.105}]
+    }
+    drop $neta $x0 [expr {$y - $t}] down m1
+    drop $netb [expr {$x0 + ($nx - 1) * $p}] [expr {$y - $t}] down m1
+}
+
+# MIM capacitor: bottom plate tab below, top plate tab above
+proc mim {name w l x y nettop netbot} {
+    place $name cap_cmim $x $y w $w l $l
+    set hy [expr {$l / 2.0 + 0.6}]
+    foreach dx {-4 0 4} {
+        set tx [expr {$x + $dx}]
+        rect metal5 [expr {$tx - 0.6}] [expr {$y - $hy - 1.6}] [expr {$tx + 0.6}] [expr {$y - $hy + 0.1}]
+        pad via4 $tx [expr {$y - $hy - 1.0}] 0.3 0.3
+        pad metal4 $tx [expr {$y - $hy - 1.0}] 0.6 0.6
+        drop $netbot $tx [expr {$y - $hy - 1.0}] down m4
+    }
+    set ty [expr {$y + $l / 2.0 - 0.2}]
+    rect metal6 [expr {$x - 2.5}] [expr {$ty - 0.5}] [expr {$x + 2.5}] [expr {$ty + 4.6}]
+    foreach dx {-1.4 1.4} {
+        set tx [expr {$x + $dx}]
+        pad via5 $tx [expr {$ty + 3.6}] 0.9 0.9
+        pad metal5 $tx [expr {$ty + 3.6}] 1.4 1.4
+        pad via4 $tx [expr {$ty + 3.6}] 0.3 0.3
+        pad metal4 $tx [expr {$ty + 3.6}] 0.6 0.6
+        drop $nettop $tx [expr {$ty + 3.6}] up m4
+    }
+    return [expr {$ty + 4.6}]
+}
+
+# Bus channel: one Metal4 bus per net, upward from the cursor
+proc channel {nets} {
+    global buses ytop
+    set y [expr {$ytop + 1.2}]
+    foreach n $nets { lappend buses [list $n $y]; set y [expr {$y + 1.4}] }
+    set ytop [expr {$y + 0.4}]
+}
+
+# Lay out a row: names with their widths, gap between them, centred on x = 0
+proc xs {widths gap} {
+    set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
+    set x [expr {-$total / 2.0}]
+    set r {}
+    foreach w $widths { lappend r [expr {$x + $w / 2.0}]; set x [expr {$x + $w + $gap}] }
+    return $r
+}
+
+# Bottom channel
+channel {VSS GP GN GAP GAN VBA}
+
+# Row 1: gm and PDHC pairs in common centroid, PDHC resistors and capacitors outside
+set gm_h [expr {$gm_nf / 2}]; set gm_wf [expr {double($gm_w) / $gm_nf}]
+set pd_h [expr {$pd_nf / 2}]; set pd_wf [expr {double($pd_w) / $pd_nf}]
+lassign [mos_size $gm_wf $gm_l $gm_h] gmx gmy
+lassign [mos_size $pd_wf $pd_l $pd_h] pdx pdy
+lassign [res_size rppd $pdr_w [expr {double($pdr_l) / $pdr_seg}] $pdr_seg] prx pry
+set capx [expr {$pdc_w + 1.2}]
+set y1 [expr {$ytop + 1.0}]
+set order {cap pdr pdA pdB gmA gmB gmB gmA pdB pdA pdr cap}
+set widths {}
+foreach d $order {
+    lappend widths [dict get [list cap $capx pdr $prx pdA $pdx pdB $pdx gmA $gmx gmB $gmx] $d]
+}
+set k 0
+foreach d $order x [xs $widths 1.5] {
+    set side [expr {$x < 0 ? "P" : "N"}]
+    switch $d {
+        gmA { mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down} {XP up} {GP down 1} {VSS down} }
+        gmB { mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down} {XN up} {GN down 1} {VSS down} }
+        pdA { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down} {XP up} {GAP down 1} {VSS down} }
+        pdB { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down} {XN up} {GAN down 1} {VSS down} }
+        pdr {
+            set g [expr {$side eq "P" ? "GAP" : "GAN"}]
+            chain pdr$side rppd $pdr_w [expr {double($pdr_l) / $pdr_seg}] $pdr_seg $x [expr {$y1 + $pry/2}] $g VBA
+        }
+        cap {
+            # Each capacitor couples the opposite X node into its own side's gate
+            if {$side eq "P"} { set t XN; set b GAP } else { set t XP; set b GAN }
+            set ycap [expr {$y1 + 2.5 + $capx/2}]
+            set capt [mim cap$side $pdc_w $pdc_l $x $ycap $t $b]
+        }
+    }
+}
+set ytop [expr {max($y1 + $pry, $capt, $y1 + $gmy) + 0.6}]
+
+# Channel between the X-node rows
+channel {XP XN XP XN LOQP LOQN VSS}
+
+# Row 2: switching quad, mirrored, with dummies
+set qd_h [expr {$qd_nf / 2}]; set qd_wf [expr {double($qd_w) / $qd_nf}]
+lassign [mos_size $qd_wf $qd_l $qd_h] qx qy
+lassign [mos_size $qd_wf $qd_l $qdum_nf] qdx qdy
+set y2 [expr {$ytop + 0.6 + $qy/2}]
+set order {D 1 2 3 4 4 3 2 1 D}
+set widths [lmap d $order {expr {$d eq "D" ? $qdx : $qx}}]
+set k 0
+foreach d $order x [xs $widths 1.0] {
+    incr k
+    switch $d {
+        D { mos qdum$k nmos $qd_wf $qd_l $qdum_nf $x $y2 {VSS down} {VSS down} {VSS down 0} {VSS down} }
+        1 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down} {IFP up} {LOQP down 2} {VSS down} }
+        2 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down} {IFN up} {LOQN down 2} {VSS down} }
+        3 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down} {IFP up} {LOQN down 2} {VSS down} }
+        4 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down} {IFN up} {LOQP down 2} {VSS down} }
+    }
+}
+set ytop [expr {$y2 + $qy/2 + 0.6}]
+
+# Channel between the quad and the load
+channel {IFP IFN IFP IFN VCTRL}
+
+# Row 3: load PMOS halves in common centroid, R_D in the middle
+set pm_h [expr {$pm_nf / 2}]; set pm_wf [expr {double($pm_w) / $pm_nf}]
+lassign [mos_size $pm_wf $pm_l $pm_h] pmx pmy
+lassign [res_size $rd_kind [expr {max($rd_w, 1)}] [expr {double($rd_l) / $rd_seg}] $rd_seg] rdx rdy
+set y3 [expr {$ytop + 0.6 + $pmy/2}]
+set k 0
+foreach d {A B R B A} x [xs [list $pmx $pmx $rdx $pmx $pmx] 2.5] {
+    incr k
+    switch $d {
+        A { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SP up} {IFP down} {VCTRL down 12} {SP up} }
+        B { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SN up} {IFN down} {VCTRL down 12} {SN up} }
+        R { if {$rd_w > 0} { chain rd $rd_kind $rd_w [expr {double($rd_l) / $rd_seg}] $rd_seg $x $y3 IFP IFN } }
+    }
+}
+set ytop [expr {$y3 + $pmy/2 + 0.6}]
+
+# Channel below the trim row
+channel {SP SN VDD VSS GP0 GP1 GP2 GP3 GP4}
+
+# Row 4: trim inverters, trim PMOS mirrored about the centre
+lassign [mos_size $inv_pw $inv_l 1] ipx ipy
+lassign [mos_size $inv_nw $inv_l 1] inx iny
+set order {}
+set widths {}
+foreach b {4 3 2 1 0} { lappend order TP$b; lappend widths [lindex [mos_size $tp_wf $tp_l [expr {1 << $b}]] 0] }
+foreach b {0 1 2 3 4} { lappend order TN$b; lappend widths [lindex [mos_size $tp_wf $tp_l [expr {1 << $b}]] 0] }
+set xpos [xs $widths 2.5]
+set xi [expr {[lindex $xpos 0] - [lindex $widths 0] / 2.0 - 2.5}]
+foreach b {4 3 2 1 0} {
+    set xi [expr {$xi - $inx / 2.0}]
+    set order [linsert $order 0 IN$b]; set xpos [linsert $xpos 0 $xi]
+    set xi [expr {$xi - $inx / 2.0 - 2.5 - $ipx / 2.0}]
+    set order [linsert $order 0 IP$b]; set xpos [linsert $xpos 0 $xi]
+    set xi [expr {$xi - $ipx / 2.0 - 2.5}]
+}
+set tpy [lindex [mos_size $tp_wf $tp_l 1] 1]
+set y4 [expr {$ytop + 0.6 + $tpy/2}]
+foreach d $order x $xpos {
+    set b [string index $d end]
+    switch -glob $d {
+        IP* { mos inv_p$b pmos $inv_pw $inv_l 1 $x $y4 [list GP$b down] {VDD down} [list TRIM$b up 0] {VDD down} }
+        IN* { mos inv_n$b nmos $inv_nw $inv_l 1 $x $y4 [list GP$b down] {VSS down} [list TRIM$b up 0] {VSS down} }
+        TP* { mos trim_p$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down} [list TP$b up] [list GP$b down 0] {VDD down} }
+        TN* {
+            set g [expr {$b == 4 ? "VSS" : "VDD"}]
+            mos trim_n$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down} [list TN$b up] [list $g down 0] {VDD down}
+        }
+    }
+}
+set ytop [expr {$y4 + $tpy/2 + 0.6}]
+
+# Channel below the resistors
+channel {TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SP SN VDD IFP IFN TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4}
+
+# Row 5: R_L, trim resistor arrays and R_S, mirrored; trim bits interleaved about the centre
+set bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
+lassign [res_size $rl_kind $rl_w [expr {double($rl_l) / $rl_seg}] $rl_seg] rlx rly
+lassign [res_size $rs_kind $rs_w [expr {double($rs_l) / $rs_seg}] $rs_seg] rsx rsy
+lassign [res_size rppd $tr_w $tr_l [llength $bits]] trx try
+set y5 [expr {$ytop + 0.6}]
+foreach d {RL TR RS RS TR RL} x [xs [list $rlx $trx $rsx $rsx $trx $rlx] 3.0] {
+    set side [expr {$x < 0 ? "P" : "N"}]
+    switch $d {
+        RL { chain rl$side $rl_kind $rl_w [expr {double($rl_l) / $rl_seg}] $rl_seg $x [expr {$y5 + $rly/2}] IF$side VDD }
+        RS { chain rs$side $rs_kind $rs_w [expr {double($rs_l) / $rs_seg}] $rs_seg $x [expr {$y5 + $rsy/2}] S$side VDD }
+        TR {
+            set yc [expr {$y5 + $try/2}]
+            set t [res_term rppd $tr_l]
+            set p [res_pitch rppd $tr_w]
+            place trim_r$side rppd $x $yc w $tr_w l $tr_l nx [llength $bits] bar 0 vias 0 guard 1
+            set x0 [expr {$x - ([llength $bits] - 1) * $p / 2.0}]
+            rect metal1 [expr {$x0 - 0.2}] [expr {$yc + $t - 0.105}] [expr {$x0 + ([llength $bits] - 1) * $p + 0.2}] [expr {$yc + $t + 0.105}]
+            set i 0
+            foreach b $bits {
+                set ux [expr {$x0 + $i * $p}]
+                set tn [expr {$side eq "P" ? "TP$b" : "TN$b"}]
+                drop $tn $ux [expr {$yc - $t}] down m1
+                if {$i % 4 == 1} {
+                    set sx [expr {$ux + $p / 2.0}]
+                    pad via1 $sx [expr {$yc + $t}] 0.29 0.21
+                    pad metal2 $sx [expr {$yc + $t}] 0.3 0.5
+                    drop S$side $sx [expr {$yc + $t}] down
+                }
+                incr i
+            }
+        }
+    }
+}
+set ytop [expr {$y5 + max($rly, $rsy, $try)}]
+
+# Core extent and trunk tracks at both sides
+select top cell
+set b [box values]
+set nets_left {VSS XP IFP SP VDD TP0 TP1 TP2 TP3 TP4}
+set nets_right {XN IFN SN TN0 TN1 TN2 TN3 TN4}
+set xl [expr {[lindex $b 0] - 1.0}]
+set xr [expr {[lindex $b 2] + 1.0}]
+set trunk {}
+set i 0
+foreach n $nets_left { dict set trunk $n [expr {$xl - 1.0 * [incr i]}] }
+set xl [expr {$xl - 1.0 * $i - 1.0}]
+set i 0
+foreach n $nets_right { dict set trunk $n [expr {$xr + 1.0 * [incr i]}] }
+set xr [expr {$xr + 1.0 * $i + 1.0}]
+
+# Buses
+foreach bus $buses {
+    lassign $bus n y
+    rect metal4 $xl [expr {$y - 0.4}] $xr [expr {$y + 0.4}]
+}
+
+# Drops to the nearest bus of their net
+foreach d $drops {
+    lassign $d n x y dir start
+    set best {}
+    foreach bus $buses {
+        lassign $bus bn by
+        if {$bn ne $n} continue
+        if {($dir eq "up" && $by > $y) || ($dir eq "down" && $by < $y)} {
+            if {$best eq {} || abs($by - $y) < abs($best - $y)} { set best $by }
+        }
+    }
+    if {$best eq {}} { error "no bus for $n $dir from $x $y" }
+    pad $start $x $y 0.3 0.3
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$best + 0.15}]
+    pad via3 $x $best 0.3 0.3
+}
+
+# Trunks joining the buses of one net
+dict for {n tx} $trunk {
+    set ys [lmap bus $buses {expr {[lindex $bus 0] eq $n ? [lindex $bus 1] : [continue]}}]
+    if {[llength $ys] < 2} continue
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$tx - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$tx + 0.3}] [expr {[lindex $ys end] + 0.3}]
+    foreach y $ys { pad via3 $tx $y 0.5 0.5 }
+}
+
+# Port and probe labels on the first bus of each net
+set ports {VDD VSS GP GN VBA LOQP LOQN IFP IFN VCTRL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0}
+set k 0
+foreach n [concat $ports {XP XN}] {
+    foreach bus $buses {
+        lassign $bus bn by
+        if {$bn ne $n} continue
+        box [expr {$xl + 0.2}]um [expr {$by - 0.3}]um [expr {$xl + 0.8}]um [expr {$by + 0.3}]um
+        label $n c metal4
+        if {$n in $ports} { port make [incr k] }
+        break
+    }
+}
+
+# Write the layout
+select top cell
+puts "core: [llength $devices] device cells, [box size] um"
+writeall force
+gds write core.gds
+quit -noprompt
