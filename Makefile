@@ -54,3 +54,10 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 # Picture of the drawn core, committed
 doc/core.png: build/layout/core.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 900
+
+# Gain deck for the extracted core. Its PDHC current probe names a schematic device,
+# which extraction renumbers, so those lines are left out and the includes re-rooted.
+all: build/benches/gain_core.sp
+build/benches/gain_core.sp: benches/gain.sp
+	@mkdir -p build/benches
+	sed -e '1s/$$/, extracted core/' -e '/pdhc/d' -e 's|^\.include \([^/]\)|.include ../../benches/\1|' $< > $@

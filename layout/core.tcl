@@ -1,12 +1,12 @@
 # falmix core layout
 
-# Device sizes: total width, length and fingers, as in the leaves
+# Set the device sizes from the leaves: total width, length, fingers or segments
 set gm_w 60;     set gm_l 0.2;    set gm_nf 12
 set pd_w 12;     set pd_l 0.2;    set pd_nf 8
 set pdc_w 18;    set pdc_l 18
 set pdr_w 0.5;   set pdr_l 110;   set pdr_seg 8
 set qd_w 30;     set qd_l 0.13;   set qd_nf 10
-set qdum_w 12;   set qdum_nf 4
+set qdum_nf 4
 set pm_w 500;    set pm_l 0.5;    set pm_nf 50
 set rl_kind rsil; set rl_w 2;     set rl_l 214;   set rl_seg 4
 set rs_kind rsil; set rs_w 4;     set rs_l 37.15; set rs_seg 2
@@ -15,9 +15,8 @@ set tr_w 1.0;    set tr_l 31.35
 set tp_wf 4;     set tp_l 0.13
 set inv_pw 1;    set inv_nw 0.5;  set inv_l 0.13
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
-cd $out
+file mkdir build/layout
+cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
 drc off
 snap internal
@@ -27,7 +26,7 @@ set drops {}
 set buses {}
 set ytop 0
 
-# Paint helpers, in microns
+# Paint a rectangle or a centred pad, in microns
 proc rect {layer x0 y0 x1 y1} {
     box [expr {min($x0,$x1)}]um [expr {min($y0,$y1)}]um [expr {max($x0,$x1)}]um [expr {max($y0,$y1)}]um
     paint $layer
@@ -67,12 +66,12 @@ proc drop {net x y dir {from m2}} {
     }
 }
 
-# MOS geometry: finger pitch, height and width with the guard ring
+# Compute a MOS finger pitch and its cell size with the guard ring
 proc mos_pitch {l} { expr {$l + 0.38} }
 proc mos_size {wf l nf} { list [expr {$nf * [mos_pitch $l] + 1.94}] [expr {$wf + 2.1}] }
 
-# MOS device: even and odd strips each carry {net dir}; gate is {net dir index ...}; ring is {net dir}.
-# A set on the ring's net is joined to the ring ties in Metal2.
+# Draw a MOS device. Even and odd strips each carry {net dir}, gate is {net dir index ...}
+# and ring is {net dir}. A set on the ring's net is joined to the ring ties in Metal2.
 proc mos {name type wf l nf x y even odd gate ring} {
     set p [mos_pitch $l]
     place $name sg13_lv_$type $x $y w $wf l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
@@ -81,7 +80,7 @@ proc mos {name type wf l nf x y even odd gate ring} {
     lassign $gate gnet gdir
     lassign $ring rnet rdir
 
-    # Bar heights: a narrow finger has both bars at its centre, offset away from the gate
+    # Choose the bar heights; a narrow finger has both bars at its centre, offset from the gate
     if {$wf < 1.2} {
         set s [expr {$gdir eq "up" ? -1 : 1}]
         set yv $y
@@ -91,12 +90,12 @@ proc mos {name type wf l nf x y even odd gate ring} {
         set yv {}
     }
 
-    # A single finger's straps are too small alone
+    # Widen single-finger gate straps to the Metal1 minimum area
     if {$nf == 1} {
         foreach s {-1 1} { pad metal1 $x [expr {$y + $s * ($wf / 2.0 + 0.22)}] 0.6 0.16 }
     }
 
-    # Gate drops and the strips that they block
+    # Drop the gate and block the strips beside it
     set blocked {}
     foreach g [lrange $gate 2 end] {
         set gx [expr {$x0 + ($g + 0.5) * $p}]
@@ -105,7 +104,7 @@ proc mos {name type wf l nf x y even odd gate ring} {
         lappend blocked $gdir:$g $gdir:[expr {$g + 1}]
     }
 
-    # Source and drain bars on Metal2, drops from every free strip
+    # Join sources and drains in Metal2 bars, and drop from every free strip
     set todo {}
     foreach {set yb first} [list $even $ye 0 $odd $yo 1] {
         lassign $set net dir
@@ -125,7 +124,7 @@ proc mos {name type wf l nf x y even odd gate ring} {
     }
     foreach t $todo { drop {*}$t }
 
-    # Guard ring ties on both sides
+    # Tie the guard ring on both sides
     foreach side {-1 1} {
         set tx [expr {$x + $side * $rx}]
         pad via1 $tx $y 0.21 0.29
@@ -134,14 +133,14 @@ proc mos {name type wf l nf x y even odd gate ring} {
     }
 }
 
-# Resistor units: pitch, terminal offset and cell size
+# Compute a resistor unit pitch, terminal offset and cell size
 proc res_pitch {kind w} { expr {$w + ($kind eq "rsil" ? 0.18 : 0.48)} }
 proc res_term {kind l} { expr {$l / 2.0 + ($kind eq "rsil" ? 0.2 : 0.245)} }
 proc res_size {kind w l nx} {
     list [expr {($nx - 1) * [res_pitch $kind $w] + $w + 2.04}] [expr {$l + ($kind eq "rsil" ? 2.74 : 2.98)}]
 }
 
-# Series chain of nx units with both ends at the bottom, joined in Metal1.
+# Draw a series chain of nx units, joined in Metal1, with both ends at the bottom.
 # rsil goes without a guard ring: the generator's ring puts pSD 0.2 um from its EXTBlock (EXTB.c).
 proc chain {name kind w l nx x y neta netb} {
     set p [res_pitch $kind $w]
@@ -156,7 +155,8 @@ proc chain {name kind w l nx x y neta netb} {
     drop $netb [expr {$x0 + ($nx - 1) * $p}] [expr {$y - $t}] down m1
 }
 
-# MIM capacitor: bottom plate tab below, top plate tab above
+# Draw a MIM capacitor with bottom plate tabs below and a top plate tab above.
+# The top plate via sits 3 um off the plate, clear of the MIM vias (TopVia1 space 1.12 um).
 proc mim {name w l x y nettop netbot} {
     place $name cap_cmim $x $y w $w l $l
     set hy [expr {$l / 2.0 + 0.6}]
@@ -180,7 +180,8 @@ proc mim {name w l x y nettop netbot} {
     return [expr {$ty + 4.6}]
 }
 
-# Bus channel: one Metal4 bus per net, upward from the cursor
+# Open a channel of Metal4 buses, one per net, upward from the cursor. A channel lists the
+# buses of the row below first, so that drops from the two rows never share Metal3.
 proc channel {nets} {
     global buses ytop
     set y [expr {$ytop + 1.2}]
@@ -188,7 +189,7 @@ proc channel {nets} {
     set ytop [expr {$y + 0.4}]
 }
 
-# Lay out a row: names with their widths, gap between them, centred on x = 0
+# Spread a row of widths with a gap between them, centred on x = 0
 proc xs {widths gap} {
     set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
     set x [expr {-$total / 2.0}]
@@ -197,12 +198,14 @@ proc xs {widths gap} {
     return $r
 }
 
-# Bottom channel
+puts "core: placing devices"
+
+# Open the bottom channel
 channel {VSS GP GN GAP GAN VBA}
 
-# Row 1: gm and PDHC pairs in common centroid, PDHC resistors and capacitors outside
-set gm_h [expr {$gm_nf / 2}]; set gm_wf [expr {double($gm_w) / $gm_nf}]
-set pd_h [expr {$pd_nf / 2}]; set pd_wf [expr {double($pd_w) / $pd_nf}]
+# Place row 1: gm and PDHC pairs in common centroid, PDHC resistors and capacitors outside
+set gm_h [expr {$gm_nf / 2}]; set gm_wf [expr {double($gm_w) / $gm_nf}]; set gm_g [expr {($gm_h - 1) / 2}]
+set pd_h [expr {$pd_nf / 2}]; set pd_wf [expr {double($pd_w) / $pd_nf}]; set pd_g [expr {($pd_h - 1) / 2}]
 lassign [mos_size $gm_wf $gm_l $gm_h] gmx gmy
 lassign [mos_size $pd_wf $pd_l $pd_h] pdx pdy
 lassign [res_size rppd $pdr_w [expr {double($pdr_l) / $pdr_seg}] $pdr_seg] prx pry
@@ -217,10 +220,10 @@ set k 0
 foreach d $order x [xs $widths 1.5] {
     set side [expr {$x < 0 ? "P" : "N"}]
     switch $d {
-        gmA { mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down} {XP up} {GP down 1} {VSS down} }
-        gmB { mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down} {XN up} {GN down 1} {VSS down} }
-        pdA { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down} {XP up} {GAP down 1} {VSS down} }
-        pdB { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down} {XN up} {GAN down 1} {VSS down} }
+        gmA { mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down} {XP up} [list GP down $gm_g] {VSS down} }
+        gmB { mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down} {XN up} [list GN down $gm_g] {VSS down} }
+        pdA { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down} {XP up} [list GAP down $pd_g] {VSS down} }
+        pdB { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down} {XN up} [list GAN down $pd_g] {VSS down} }
         pdr {
             set g [expr {$side eq "P" ? "GAP" : "GAN"}]
             chain pdr$side rppd $pdr_w [expr {double($pdr_l) / $pdr_seg}] $pdr_seg $x [expr {$y1 + $pry/2}] $g VBA
@@ -235,11 +238,11 @@ foreach d $order x [xs $widths 1.5] {
 }
 set ytop [expr {max($y1 + $pry, $capt, $y1 + $gmy) + 0.6}]
 
-# Channel between the X-node rows
+# Open the X-node channel, lower copies for row 1 and upper ones for the quad
 channel {XP XN XP XN LOQP LOQN VSS}
 
-# Row 2: switching quad, mirrored, with dummies
-set qd_h [expr {$qd_nf / 2}]; set qd_wf [expr {double($qd_w) / $qd_nf}]
+# Place row 2: the switching quad, mirrored, with dummies
+set qd_h [expr {$qd_nf / 2}]; set qd_wf [expr {double($qd_w) / $qd_nf}]; set qd_g [expr {($qd_h - 1) / 2}]
 lassign [mos_size $qd_wf $qd_l $qd_h] qx qy
 lassign [mos_size $qd_wf $qd_l $qdum_nf] qdx qdy
 set y2 [expr {$ytop + 0.6 + $qy/2}]
@@ -250,19 +253,19 @@ foreach d $order x [xs $widths 1.0] {
     incr k
     switch $d {
         D { mos qdum$k nmos $qd_wf $qd_l $qdum_nf $x $y2 {VSS down} {VSS down} {VSS down 0} {VSS down} }
-        1 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down} {IFP up} {LOQP down 2} {VSS down} }
-        2 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down} {IFN up} {LOQN down 2} {VSS down} }
-        3 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down} {IFP up} {LOQN down 2} {VSS down} }
-        4 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down} {IFN up} {LOQP down 2} {VSS down} }
+        1 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down} {IFP up} [list LOQP down $qd_g] {VSS down} }
+        2 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down} {IFN up} [list LOQN down $qd_g] {VSS down} }
+        3 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down} {IFP up} [list LOQN down $qd_g] {VSS down} }
+        4 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down} {IFN up} [list LOQP down $qd_g] {VSS down} }
     }
 }
 set ytop [expr {$y2 + $qy/2 + 0.6}]
 
-# Channel between the quad and the load
+# Open the IF channel
 channel {IFP IFN IFP IFN VCTRL}
 
-# Row 3: load PMOS halves in common centroid, R_D in the middle
-set pm_h [expr {$pm_nf / 2}]; set pm_wf [expr {double($pm_w) / $pm_nf}]
+# Place row 3: load PMOS halves in common centroid, with room for R_D in the middle
+set pm_h [expr {$pm_nf / 2}]; set pm_wf [expr {double($pm_w) / $pm_nf}]; set pm_g [expr {($pm_h - 1) / 2}]
 lassign [mos_size $pm_wf $pm_l $pm_h] pmx pmy
 lassign [res_size $rd_kind [expr {max($rd_w, 1)}] [expr {double($rd_l) / $rd_seg}] $rd_seg] rdx rdy
 set y3 [expr {$ytop + 0.6 + $pmy/2}]
@@ -270,17 +273,17 @@ set k 0
 foreach d {A B R B A} x [xs [list $pmx $pmx $rdx $pmx $pmx] 2.5] {
     incr k
     switch $d {
-        A { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SP up} {IFP down} {VCTRL down 12} {SP up} }
-        B { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SN up} {IFN down} {VCTRL down 12} {SN up} }
+        A { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SP up} {IFP down} [list VCTRL down $pm_g] {SP up} }
+        B { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SN up} {IFN down} [list VCTRL down $pm_g] {SN up} }
         R { if {$rd_w > 0} { chain rd $rd_kind $rd_w [expr {double($rd_l) / $rd_seg}] $rd_seg $x $y3 IFP IFN } }
     }
 }
 set ytop [expr {$y3 + $pmy/2 + 0.6}]
 
-# Channel below the trim row
+# Open the channel below the trim row
 channel {SP SN VDD VSS GP0 GP1 GP2 GP3 GP4}
 
-# Row 4: trim inverters, trim PMOS mirrored about the centre
+# Place row 4: trim PMOS mirrored about the centre, the code inverters to their left
 lassign [mos_size $inv_pw $inv_l 1] ipx ipy
 lassign [mos_size $inv_nw $inv_l 1] inx iny
 set order {}
@@ -312,10 +315,11 @@ foreach d $order x $xpos {
 }
 set ytop [expr {$y4 + $tpy/2 + 0.6}]
 
-# Channel below the resistors
+# Open the channel below the resistors
 channel {TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 SP SN VDD IFP IFN TP0 TP1 TP2 TP3 TP4 TN0 TN1 TN2 TN3 TN4}
 
-# Row 5: R_L, trim resistor arrays and R_S, mirrored; trim bits interleaved about the centre
+# Place row 5: R_L, trim arrays and R_S, mirrored. Each array interleaves its bits
+# symmetrically about its centre, in units of the least significant bit.
 set bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
 lassign [res_size $rl_kind $rl_w [expr {double($rl_l) / $rl_seg}] $rl_seg] rlx rly
 lassign [res_size $rs_kind $rs_w [expr {double($rs_l) / $rs_seg}] $rs_seg] rsx rsy
@@ -351,64 +355,97 @@ foreach d {RL TR RS RS TR RL} x [xs [list $rlx $trx $rsx $rsx $trx $rlx] 3.0] {
 }
 set ytop [expr {$y5 + max($rly, $rsy, $try)}]
 
-# Core extent and trunk tracks at both sides
-select top cell
-set b [box values]
-set nets_left {VSS XP IFP SP VDD TP0 TP1 TP2 TP3 TP4}
-set nets_right {XN IFN SN TN0 TN1 TN2 TN3 TN4}
-set xl [expr {[lindex $b 0] - 1.0}]
-set xr [expr {[lindex $b 2] + 1.0}]
-set trunk {}
-set i 0
-foreach n $nets_left { dict set trunk $n [expr {$xl - 1.0 * [incr i]}] }
-set xl [expr {$xl - 1.0 * $i - 1.0}]
-set i 0
-foreach n $nets_right { dict set trunk $n [expr {$xr + 1.0 * [incr i]}] }
-set xr [expr {$xr + 1.0 * $i + 1.0}]
+puts "core: routing [llength $drops] drops"
 
-# Buses
-foreach bus $buses {
-    lassign $bus n y
-    rect metal4 $xl [expr {$y - 0.4}] $xr [expr {$y + 0.4}]
+# Resolve each drop to the nearest bus of its net in its direction
+set span {}
+proc widen {i x} {
+    global span
+    if {[dict exists $span $i]} {
+        lassign [dict get $span $i] a b
+        dict set span $i [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $i [list $x $x]
+    }
 }
-
-# Drops to the nearest bus of their net
+set resolved {}
 foreach d $drops {
     lassign $d n x y dir start
-    set best {}
+    set best -1
+    set i 0
     foreach bus $buses {
         lassign $bus bn by
-        if {$bn ne $n} continue
-        if {($dir eq "up" && $by > $y) || ($dir eq "down" && $by < $y)} {
-            if {$best eq {} || abs($by - $y) < abs($best - $y)} { set best $by }
+        if {$bn eq $n && (($dir eq "up" && $by > $y) || ($dir eq "down" && $by < $y))} {
+            if {$best < 0 || abs($by - $y) < abs([lindex $buses $best 1] - $y)} { set best $i }
         }
+        incr i
     }
-    if {$best eq {}} { error "no bus for $n $dir from $x $y" }
-    pad $start $x $y 0.3 0.3
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$best + 0.15}]
-    pad via3 $x $best 0.3 0.3
+    if {$best < 0} { error "no bus for $n $dir from $x $y" }
+    lappend resolved [list $x $y $start $best]
+    widen $best $x
 }
 
-# Trunks joining the buses of one net
-dict for {n tx} $trunk {
-    set ys [lmap bus $buses {expr {[lindex $bus 0] eq $n ? [lindex $bus 1] : [continue]}}]
-    if {[llength $ys] < 2} continue
+# Place a trunk for each net with several buses, on the side nearer its drops
+select top cell
+set b [box values]
+set slot(left) [expr {[lindex $b 0] - 1.0}]
+set slot(right) [expr {[lindex $b 2] + 1.0}]
+set trunks {}
+foreach n [lsort -unique [lmap bus $buses {lindex $bus 0}]] {
+    set mine {}
+    set i 0
+    foreach bus $buses { if {[lindex $bus 0] eq $n && [dict exists $span $i]} { lappend mine $i }; incr i }
+    if {[llength $mine] < 2} continue
+    set a [tcl::mathfunc::min {*}[lmap i $mine {lindex [dict get $span $i] 0}]]
+    set z [tcl::mathfunc::max {*}[lmap i $mine {lindex [dict get $span $i] 1}]]
+    if {$a - $slot(left) < $slot(right) - $z} {
+        set tx [set slot(left) [expr {$slot(left) - 1.0}]]
+    } else {
+        set tx [set slot(right) [expr {$slot(right) + 1.0}]]
+    }
+    foreach i $mine { widen $i $tx }
+    lappend trunks [list $tx [lmap i $mine {lindex $buses $i 1}]]
+}
+
+# Paint each bus over the span of its drops and trunk
+dict for {i ab} $span {
+    lassign $ab a z
+    set y [lindex $buses $i 1]
+    rect metal4 [expr {$a - 0.6}] [expr {$y - 0.4}] [expr {$z + 0.6}] [expr {$y + 0.4}]
+}
+
+# Paint the drops
+foreach r $resolved {
+    lassign $r x y start i
+    set by [lindex $buses $i 1]
+    pad $start $x $y 0.3 0.3
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$by + 0.15}]
+    pad via3 $x $by 0.3 0.3
+}
+
+# Paint the trunks
+foreach t $trunks {
+    lassign $t tx ys
     set ys [lsort -real $ys]
     rect metal3 [expr {$tx - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$tx + 0.3}] [expr {[lindex $ys end] + 0.3}]
     foreach y $ys { pad via3 $tx $y 0.5 0.5 }
 }
 
-# Port and probe labels on the first bus of each net
+# Label the ports, and the X nodes for probes, at the left end of the first bus of each
 set ports {VDD VSS GP GN VBA LOQP LOQN IFP IFN VCTRL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0}
 set k 0
 foreach n [concat $ports {XP XN}] {
+    set i 0
     foreach bus $buses {
         lassign $bus bn by
-        if {$bn ne $n} continue
-        box [expr {$xl + 0.2}]um [expr {$by - 0.3}]um [expr {$xl + 0.8}]um [expr {$by + 0.3}]um
-        label $n c metal4
-        if {$n in $ports} { port make [incr k] }
-        break
+        if {$bn eq $n && [dict exists $span $i]} {
+            set a [lindex [dict get $span $i] 0]
+            box [expr {$a - 0.5}]um [expr {$by - 0.3}]um [expr {$a - 0.1}]um [expr {$by + 0.3}]um
+            label $n c metal4
+            if {$n in $ports} { port make [incr k] }
+            break
+        }
+        incr i
     }
 }
 
