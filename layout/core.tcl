@@ -1,6 +1,8 @@
 # falmix core layout
 
-# Set the device sizes from the leaves: total width, length, fingers or segments
+# Set the device sizes from the leaves: total width, length, fingers or segments.
+# Each MOS pair is split into two halves, so gm_nf, pd_nf, qd_nf and pm_nf must be even,
+# and a resistor chain ends at its bottom, so every _seg must be even. rd_w 0 leaves R_D out.
 set gm_w 60;     set gm_l 0.2;    set gm_nf 12
 set pd_w 12;     set pd_l 0.2;    set pd_nf 8
 set pdc_w 18;    set pdc_l 18
