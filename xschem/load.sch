@@ -29,14 +29,6 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=VCTRL}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=SP}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=SP}
 T {gate area of 375 um2 for mismatch, short L for a low V_DSsat at 1.12 mA (ss_hot)} 240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 200 0 0 {name=CWP model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 100 170 0 0 {name=l9 lab=IFP}
-C {lab_pin.sym} 100 230 0 0 {name=l10 lab=VSS}
-T {IF route} 140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 350 200 0 0 {name=CSP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 350 170 0 0 {name=l11 lab=SP}
-C {lab_pin.sym} 350 230 0 0 {name=l12 lab=VSS}
-T {source route} 390 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MTP0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 0 {name=l13 lab=TP0}
 C {lab_pin.sym} 380 -400 0 0 {name=l14 lab=GP0}
@@ -91,12 +83,6 @@ C {lab_pin.sym} 1620 30 0 0 {name=l47 lab=IFN}
 C {lab_pin.sym} 1580 0 0 0 {name=l48 lab=VCTRL}
 C {lab_pin.sym} 1620 -30 0 0 {name=l49 lab=SN}
 C {lab_pin.sym} 1620 0 0 0 {name=l50 lab=SN}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CWN model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l51 lab=IFN}
-C {lab_pin.sym} 1500 230 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1750 200 0 0 {name=CSN model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1750 170 0 0 {name=l53 lab=SN}
-C {lab_pin.sym} 1750 230 0 0 {name=l54 lab=VSS}
 T {trim copy held at code 15} 1800 -550 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MTN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -370 0 0 {name=l55 lab=TN0}
