@@ -23,7 +23,7 @@ C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RSP w=20u l=1.27u model=rppd body=VSS 
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=SP}
 T {20 ohm rppd, the material of the trim branches} 240 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPP l=0.3u w=1250u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPP l=0.3u w=1260u ng=126 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l5 lab=IFP}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=VCTRL}
 C {lab_pin.sym} 220 -30 0 0 {name=l7 lab=SP}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1400 30 0 0 {name=l44 lab=IFN}
 C {sg13g2_pr/rppd.sym} 1600 -200 0 0 {name=RSN w=20u l=1.27u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -230 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1600 -170 0 0 {name=l46 lab=SN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.3u w=1250u ng=125 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPN l=0.3u w=1260u ng=126 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l47 lab=IFN}
 C {lab_pin.sym} 1580 0 0 0 {name=l48 lab=VCTRL}
 C {lab_pin.sym} 1620 -30 0 0 {name=l49 lab=SN}
