@@ -1,19 +1,20 @@
 # falmix core layout
 
 # Set the device sizes from the leaves: total width, length, fingers or segments.
-# Each MOS pair is split into two halves, so gm_nf, pd_nf, qd_nf and pm_nf must be even,
-# and a resistor chain ends at its bottom, so every _seg must be even. rd_w 0 leaves R_D out.
+# Each MOS pair is split into two halves, so gm_nf, pd_nf, qd_nf and pm_nf must be even.
+# A resistor chain with an even _seg has both ends at its bottom. With an odd _seg the top end
+# drops past the body, which needs units at least 1.2 um wide. rd_w 0 leaves R_D out.
 set gm_w 60;     set gm_l 0.2;    set gm_nf 12
 set pd_w 12;     set pd_l 0.2;    set pd_nf 8
 set pdc_w 18;    set pdc_l 18
 set pdr_w 0.5;   set pdr_l 110;   set pdr_seg 8
 set qd_w 30;     set qd_l 0.13;   set qd_nf 10
 set qdum_nf 4
-set pm_w 500;    set pm_l 0.5;    set pm_nf 50
+set pm_w 1260;   set pm_l 0.3;    set pm_nf 126
 set rl_kind rsil; set rl_w 2;     set rl_l 214;   set rl_seg 4
-set rs_kind rsil; set rs_w 4;     set rs_l 37.15; set rs_seg 2
-set rd_kind rppd; set rd_w 0;     set rd_l 12.7;  set rd_seg 2
-set tr_w 1.0;    set tr_l 31.35
+set rs_kind rppd; set rs_w 20;    set rs_l 1.27;  set rs_seg 1
+set rd_kind rppd; set rd_w 2;     set rd_l 27.5;  set rd_seg 2
+set tr_w 1.0;    set tr_l 10.1
 set tp_wf 4;     set tp_l 0.13
 set inv_pw 1;    set inv_nw 0.5;  set inv_l 0.13
 
@@ -142,7 +143,8 @@ proc res_size {kind w l nx} {
     list [expr {($nx - 1) * [res_pitch $kind $w] + $w + 2.04}] [expr {$l + ($kind eq "rsil" ? 2.74 : 2.98)}]
 }
 
-# Draw a series chain of nx units, joined in Metal1, with both ends at the bottom.
+# Draw a series chain of nx units, joined in Metal1. An even chain has both ends at the bottom.
+# An odd chain drops its top end down past the body, a quarter width off the bottom drop.
 # rsil goes without a guard ring: the generator's ring puts pSD 0.2 um from its EXTBlock (EXTB.c).
 proc chain {name kind w l nx x y neta netb} {
     set p [res_pitch $kind $w]
@@ -153,8 +155,14 @@ proc chain {name kind w l nx x y neta netb} {
         set yj [expr {$i % 2 ? $y - $t : $y + $t}]
         rect metal1 [expr {$x0 + $i * $p}] [expr {$yj - 0.105}] [expr {$x0 + ($i + 1) * $p}] [expr {$yj + 0.105}]
     }
-    drop $neta $x0 [expr {$y - $t}] down m1
-    drop $netb [expr {$x0 + ($nx - 1) * $p}] [expr {$y - $t}] down m1
+    if {$nx % 2} {
+        set off [expr {$w / 4.0}]
+        drop $neta [expr {$x0 - $off}] [expr {$y - $t}] down m1
+        drop $netb [expr {$x0 + ($nx - 1) * $p + $off}] [expr {$y + $t}] down m1
+    } else {
+        drop $neta $x0 [expr {$y - $t}] down m1
+        drop $netb [expr {$x0 + ($nx - 1) * $p}] [expr {$y - $t}] down m1
+    }
 }
 
 # Draw a MIM capacitor with bottom plate tabs below and a top plate tab above.
@@ -266,11 +274,12 @@ set ytop [expr {$y2 + $qy/2 + 0.6}]
 # Open the IF channel
 channel {IFP IFN IFP IFN VCTRL}
 
-# Place row 3: load PMOS halves in common centroid, with room for R_D in the middle
+# Place row 3: load PMOS halves in common centroid, R_D in the middle
 set pm_h [expr {$pm_nf / 2}]; set pm_wf [expr {double($pm_w) / $pm_nf}]; set pm_g [expr {($pm_h - 1) / 2}]
 lassign [mos_size $pm_wf $pm_l $pm_h] pmx pmy
 lassign [res_size $rd_kind [expr {max($rd_w, 1)}] [expr {double($rd_l) / $rd_seg}] $rd_seg] rdx rdy
-set y3 [expr {$ytop + 0.6 + $pmy/2}]
+set row3 [expr {$rd_w > 0 ? max($pmy, $rdy) : $pmy}]
+set y3 [expr {$ytop + 0.6 + $row3/2}]
 set k 0
 foreach d {A B R B A} x [xs [list $pmx $pmx $rdx $pmx $pmx] 2.5] {
     incr k
@@ -280,7 +289,7 @@ foreach d {A B R B A} x [xs [list $pmx $pmx $rdx $pmx $pmx] 2.5] {
         R { if {$rd_w > 0} { chain rd $rd_kind $rd_w [expr {double($rd_l) / $rd_seg}] $rd_seg $x $y3 IFP IFN } }
     }
 }
-set ytop [expr {$y3 + $pmy/2 + 0.6}]
+set ytop [expr {$y3 + $row3/2 + 0.6}]
 
 # Open the channel below the trim row
 channel {SP SN VDD VSS GP0 GP1 GP2 GP3 GP4}
@@ -310,7 +319,8 @@ foreach d $order x $xpos {
         IN* { mos inv_n$b nmos $inv_nw $inv_l 1 $x $y4 [list GP$b down] {VSS down} [list TRIM$b up 0] {VSS down} }
         TP* { mos trim_p$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down} [list TP$b up] [list GP$b down 0] {VDD down} }
         TN* {
-            set g [expr {$b == 4 ? "VSS" : "VDD"}]
+            # Hold the IFN-side switches at code 15
+            set g [expr {$b == 4 ? "VDD" : "VSS"}]
             mos trim_n$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down} [list TN$b up] [list $g down 0] {VDD down}
         }
     }
