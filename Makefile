@@ -15,7 +15,7 @@ all: netlist build/spice/core.spice
 netlist: $(NETLISTS)
 
 # Netlist one leaf at a time: parallel xschem runs can truncate netlists.
-.NOTPARALLEL: all netlist build/spice/core.spice
+.NOTPARALLEL: all netlist build/spice/core.spice build/extracted/core.spice
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem $(XSCHEM_OPTS) -o ../build/xschem -N $*.spice $*.sch
@@ -63,3 +63,12 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 # Picture of the drawn core, committed
 doc/core.png: build/layout/core.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 900
+
+# Extracted core with its fingers merged into multi-finger devices: the same devices and
+# capacitances as Magic's netlist in a tenth of the device count, which the transients need
+all: build/extracted/core_merged.spice
+build/extracted/core.spice: build/layout/core.gds build/spice/core.spice
+	signoff extract -D core_extracted= --out build/signoff/extract signoff/core.toml core
+
+build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
