@@ -83,7 +83,56 @@ than the 500 kHz bench there, ranked the fixes tried so far:
 | R_S halved | +0.7 dB |
 | PMOS 1000 um and R_S halved | +1.6 dB |
 
-None is taken yet. A lower R_L would carry more than the 1.5 mA side current at ff_cold, where
-rsil is 0.68 times typical, and turn the PMOS sources off. A wider PMOS slows the common-mode
-loop, and a smaller R_S shrinks the trim range. The fix needs the gain, the gm current and the
-load split planned again, and the row `iip3_ss_hot` stays pending until then.
+None of these was enough alone. A lower R_L would carry more than the 1.5 mA side current at
+ff_cold, where rsil is 0.68 times typical, and turn the PMOS sources off. The fix that was taken
+is in the next section: R_D across the IF pins, VQG 41 mV lower and more room above the pins.
+
+## Gain against headroom
+
+**R_D of 3.1 to 3.4 kohm left the PMOS 9 to 12 mV beyond V_DSsat at the ss_hot two-tone peak.**
+With the 750/0.5 um PMOS and a 35 ohm R_S the two-tone already gave +0.93 to +1.17 dBm at
+ss_hot, but each IF pin swung about 0.148 V with 6 mV of LO ripple on top, and the PMOS ran into
+triode at the peaks. The PMOS went to 1260/0.3 um (the same gate area, so about the same
+mismatch, with 30 mV less V_DSsat and less gate capacitance on VCTRL) and R_S to a 20 ohm rppd.
+The margin is now 52 mV at ss_hot, and R_D of 3.6 kohm (rppd 2 x 27.5 um) is what that margin
+allows. The gain at ff_hot is then 7.61 dB on the schematic.
+
+**Angle of T/(1+T) at 400 kHz of 2.99 deg at ff_hot and ff_cold.** The larger VCTRL load met a
+weak-inversion OTA input pair. The OTA tail went from 10 to 15 uA, with the input pair (60/2 um),
+the mirror and the sense capacitors (17 x 17 um) scaled so that the level shift and the divider
+match are unchanged. The angle is now at most 2.22 deg.
+
+**Trim LSB and range could not both hold at code 16.** With the LSB at 0.197% the response over
+the codes is concave (steps from 0.225% at the bottom to 0.182% at the top), so the 15 steps above
+code 16 gave only +2.85%. The IFN-side network is now held at code 15, which leaves 16 steps
+upwards: the LSB is 0.199%, the range +3.05% and -3.19% (`benches/blocks/ifload_trim.sp` at tt).
+
+## Drawn core
+
+**Supply and trim nets shorted in the first extraction.** `load core -force` reloaded the
+previous run's `core.mag`, so old paint stayed under the new. The script's make rule now deletes
+`build/layout/*.mag` before Magic starts.
+
+**rppd not extracted as a device.** Magic writes rppd without the EXTBlock layer (111/0).
+`layout/extblock.py` adds it over every rppd body in the GDS.
+
+**DRC on the generators' own output.** The rsil guard ring sits too close to its EXTBlock
+(EXTB.c), so rsil is drawn without a ring; the resistor generator's terminal vias were too small
+(M2.d), so they are turned off and drawn by the script; single-finger devices with one gate strap
+failed pSD.i/j and keep both straps.
+
+**Gain lost to long wiring.** Full-width channel wiring gave the X nodes 117 to 126 fF and cost
+0.3 dB at tt. Each wire now spans only its own drops, and XP and XN carry 80 fF.
+
+**Device probes failed on the extracted core.** Extraction renumbers devices, so the PDHC
+current and the load PMOS V_DSsat could no longer be read by name. The benches now include
+`benches/copies.spice`, schematic copies of the PDHC pair and the load driven by ideal buffers of
+their pin voltages, which carry exactly the drawn leaf's bias.
+
+**Extracted transients 3 to 7 times slower than the schematic.** Magic's netlist has one device
+a finger (412 in all) and 90 floating nets, which only capacitors reach, with 265 fF of
+capacitors between them. The gain bench took 499 s at ss_hot against about 80 s on the schematic.
+`layout/merge_fingers.py` merges the fingers into multi-finger devices, which the kit's model
+takes with summed junction areas, and folds each floating net into its neighbours by the
+star-mesh transform, which is exact for a net that only capacitors reach. The same bench then
+takes 95 s and gives the same figures to the last printed digit (cg 9.09 dB, V_X 0.328 V).
