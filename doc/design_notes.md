@@ -122,7 +122,7 @@ previous run's `core.mag`, so old paint stayed under the new. The script's make 
 failed pSD.i/j and keep both straps.
 
 **Gain lost to long wiring.** Full-width channel wiring gave the X nodes 117 to 126 fF and cost
-0.3 dB at tt. Each wire now spans only its own drops, and XP and XN carry 80 fF.
+0.8 dB at tt (10.74 against 11.56 dB on the first sizes). Each wire now spans only its own drops, and XP and XN carry 80 fF.
 
 **Device probes failed on the extracted core.** Extraction renumbers devices, so the PDHC
 current and the load PMOS V_DSsat could no longer be read by name. The benches now include
