@@ -35,3 +35,35 @@ clean:
 # Recorded long runs: one transistor two-tone at a named corner
 twotone-%: all
 	signoff sim signoff/falmix.toml twotone --corner $* --out build/signoff/twotone-$*
+
+# PDHC comparisons: the coupled pair against its gates held at VBA
+CORNERS := tt ss_cold ss_hot ff_hot ff_cold
+corner_tt := tt typ typ 27 1.2
+corner_ss_cold := ss wcs wcs -40 1.08
+corner_ss_hot := ss wcs wcs 85 1.08
+corner_ff_hot := ff bcs bcs 85 1.32
+corner_ff_cold := ff bcs bcs -40 1.32
+
+# Hold the PDHC gates at VBA: drop the coupling caps and tie the gate nets to VBA
+HOLD_PDHC := -e '/^\.subckt pdhc /,/^\.ends/{/cap_cmim/d;s/\<GA[PN]\>/VBA/g}'
+
+build/blocks/pdhc_held.spice: build/xschem/pdhc.spice
+	@mkdir -p build/blocks
+	sed $(HOLD_PDHC) -e 's/^\.subckt pdhc /.subckt pdhc_held /' $< > $@
+
+build/blocks/.spiceinit:
+	@mkdir -p build/blocks
+	{ cat $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; } > $@
+
+.PHONY: rfpath-pdhc
+rfpath-pdhc: all build/blocks/pdhc_held.spice build/blocks/.spiceinit
+	@for corner in $(CORNERS); do \
+	  set -- $$(case $$corner in tt) echo $(corner_tt);; ss_cold) echo $(corner_ss_cold);; \
+	    ss_hot) echo $(corner_ss_hot);; ff_hot) echo $(corner_ff_hot);; ff_cold) echo $(corner_ff_cold);; esac); \
+	  sed -e "s/mos_tt/mos_$$1/" -e "s/res_typ/res_$$2/" -e "s/cap_typ/cap_$$3/" \
+	    -e "s/^\.temp 27/.temp $$4/" -e "s/vdd=1.2/vdd=$$5/" \
+	    benches/blocks/rfpath_pdhc.sp > build/blocks/rfpath_pdhc-$$corner.sp; \
+	  echo "rfpath-pdhc: $$corner"; \
+	  (cd build/blocks && ngspice -b rfpath_pdhc-$$corner.sp > rfpath_pdhc-$$corner.log 2>&1) || exit 1; \
+	  grep -E '^(coupled|held|pdhc|gmid|vb|vba|lo_swing|vx)' build/blocks/rfpath_pdhc-$$corner.log; \
+	done

@@ -102,7 +102,7 @@ C {lab_pin.sym} 3220 570 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 3180 600 0 0 {name=l55 lab=PG}
 C {lab_pin.sym} 3220 600 0 1 {name=l56 lab=VDD}
 T {5 uA} 3260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MA1 l=0.2u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MA1 l=0.2u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l57 lab=VBA}
 C {lab_pin.sym} 20 930 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} -20 900 0 0 {name=l59 lab=VBA}
