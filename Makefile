@@ -67,3 +67,22 @@ rfpath-pdhc: all build/blocks/pdhc_held.spice build/blocks/.spiceinit
 	  (cd build/blocks && ngspice -b rfpath_pdhc-$$corner.sp > rfpath_pdhc-$$corner.log 2>&1) || exit 1; \
 	  grep -E '^(coupled|held|pdhc|gmid|vb|vba|lo_swing|vx)' build/blocks/rfpath_pdhc-$$corner.log; \
 	done
+
+# Whole-mixer two-tone at tt with the PDHC gates held at VBA, from a derived core netlist
+build/nopdhc/core.spice: build/spice/core.spice
+	@mkdir -p build/nopdhc
+	sed $(HOLD_PDHC) $< > $@
+	grep -q 'XM1a XP VBA VSS' $@
+
+build/nopdhc/falmix.toml: signoff/falmix.toml
+	@mkdir -p build/nopdhc
+	sed 's|^schematic = "build/spice/core.spice"|schematic = "build/nopdhc/core.spice"|' $< > $@
+	grep -q 'build/nopdhc/core.spice' $@
+
+.PHONY: twotone-nopdhc twotone-compare
+twotone-nopdhc: all build/nopdhc/core.spice build/nopdhc/falmix.toml
+	signoff sim build/nopdhc/falmix.toml twotone --corner tt --out build/signoff/twotone-nopdhc
+
+# Compare by output IP3, which ranks IM3 at equal IF output
+twotone-compare:
+	python3 benches/blocks/twotone_oip3.py build/signoff/twotone-tt build/signoff/twotone-nopdhc

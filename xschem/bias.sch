@@ -96,18 +96,18 @@ C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RL w=0.5u l=12u model=rppd body=VSS sp
 C {lab_pin.sym} 2400 570 0 1 {name=l51 lab=SL}
 C {lab_pin.sym} 2400 630 0 1 {name=l52 lab=VSS}
 T {6.3 kohm, puts VLB near 0.83 V and the lobuf tail V_DS near 0.24 V} 2460 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MP4 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MP4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 630 0 1 {name=l53 lab=VBA}
 C {lab_pin.sym} 3220 570 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 3180 600 0 0 {name=l55 lab=PG}
 C {lab_pin.sym} 3220 600 0 1 {name=l56 lab=VDD}
-T {5 uA} 3260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MA1 l=0.2u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.5 uA} 3260 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MA1 l=0.13u w=7.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l57 lab=VBA}
 C {lab_pin.sym} 20 930 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} -20 900 0 0 {name=l59 lab=VBA}
 C {lab_pin.sym} 20 900 0 1 {name=l60 lab=VSS}
-T {PDHC replica diode at 5 uA} 60 950 0 0 0.2 0.2 {}
+T {PDHC replica diode, 5 of the 16 fingers of one PDHC device} 60 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MP5 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=l61 lab=NBOTA}
 C {lab_pin.sym} 820 870 0 1 {name=l62 lab=VDD}

@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1a l=0.2u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1a l=0.13u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=XP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GAP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {8 x 1.5 um at the VBA of the 5 uA diode, 9.4 uA static and 20 uA mean with the LO (gm/ID 24)} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2a l=0.2u w=12u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 x 1.5 um at L = 0.13 um, 6.4 uA static and 13 uA mean with the LO (gm/ID 26)} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2a l=0.13u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=XN}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=GAN}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {8 x 1.5 um at the VBA of the 5 uA diode, 9.4 uA static and 20 uA mean with the LO (gm/ID 24)} 60 190 0 0 0.2 0.2 {}
+T {16 x 1.5 um at L = 0.13 um, 6.4 uA static and 13 uA mean with the LO (gm/ID 26)} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=XN}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=GAP}
