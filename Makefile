@@ -55,14 +55,15 @@ build/blocks/.spiceinit:
 	@mkdir -p build/blocks
 	{ cat $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; } > $@
 
+# Set the corner: process, resistor and capacitor sections, temperature and supply
+build/blocks/rfpath_pdhc-%.sp: benches/blocks/rfpath_pdhc.sp
+	@mkdir -p build/blocks
+	set -- $(corner_$*); sed -e "s/mos_tt/mos_$$1/" -e "s/res_typ/res_$$2/" -e "s/cap_typ/cap_$$3/" \
+	  -e "s/^\.temp 27/.temp $$4/" -e "s/vdd=1.2/vdd=$$5/" $< > $@
+
 .PHONY: rfpath-pdhc
-rfpath-pdhc: all build/blocks/pdhc_held.spice build/blocks/.spiceinit
+rfpath-pdhc: all build/blocks/pdhc_held.spice build/blocks/.spiceinit $(CORNERS:%=build/blocks/rfpath_pdhc-%.sp)
 	@for corner in $(CORNERS); do \
-	  set -- $$(case $$corner in tt) echo $(corner_tt);; ss_cold) echo $(corner_ss_cold);; \
-	    ss_hot) echo $(corner_ss_hot);; ff_hot) echo $(corner_ff_hot);; ff_cold) echo $(corner_ff_cold);; esac); \
-	  sed -e "s/mos_tt/mos_$$1/" -e "s/res_typ/res_$$2/" -e "s/cap_typ/cap_$$3/" \
-	    -e "s/^\.temp 27/.temp $$4/" -e "s/vdd=1.2/vdd=$$5/" \
-	    benches/blocks/rfpath_pdhc.sp > build/blocks/rfpath_pdhc-$$corner.sp; \
 	  echo "rfpath-pdhc: $$corner"; \
 	  (cd build/blocks && ngspice -b rfpath_pdhc-$$corner.sp > rfpath_pdhc-$$corner.log 2>&1) || exit 1; \
 	  grep -E '^(coupled|held|pdhc|gmid|vb|vba|lo_swing|vx)' build/blocks/rfpath_pdhc-$$corner.log; \

@@ -10,6 +10,7 @@ rf path pdhc comparison bench
 .include ../../build/xschem/quad.spice
 .include ../../build/xschem/lobuf.spice
 .include ../../build/xschem/bias.spice
+* The held PDHC netlist and the corner decks are made by make rfpath-pdhc.
 .include ../../build/blocks/pdhc_held.spice
 
 .param ifcm=0.7 flo=2.0e9 f1=2.05e9 f2=2.06e9 ptone=-20
