@@ -66,7 +66,7 @@ rfpath-pdhc: all build/blocks/pdhc_held.spice build/blocks/.spiceinit $(CORNERS:
 	@for corner in $(CORNERS); do \
 	  echo "rfpath-pdhc: $$corner"; \
 	  (cd build/blocks && ngspice -b rfpath_pdhc-$$corner.sp > rfpath_pdhc-$$corner.log 2>&1) || exit 1; \
-	  grep -E '^(coupled|held|pdhc|gmid|vb|vba|lo_swing|vx)' build/blocks/rfpath_pdhc-$$corner.log; \
+	  grep -E '^(small_)?(coupled|held|pdhc|gmid|vb|vba|lo_swing|vx)' build/blocks/rfpath_pdhc-$$corner.log; \
 	done
 
 # Whole-mixer two-tone at tt with the PDHC gates held at VBA, from a derived core netlist

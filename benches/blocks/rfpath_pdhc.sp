@@ -103,85 +103,96 @@ echo "vdsat_main = $&vdsat_main"
 echo "pdhc_current_static = $&id_aux"
 echo "gmid_aux = $&gmid_aux"
 
-* Run both paths, settle 200 ns, then one coherent 100 ns window
-echo "rfpath_pdhc: two-tone, -20 dBm a tone"
-tran 10p 300n 200n 10p
-linearize i(vifpc) i(vifnc) i(vifph) i(vifnh) v(rfpc) v(rfnc) v(xc.xp) v(xc.xn) v(xc.loqp) v(xc.loqn) @n.xc.xpdhc.xm1a.nsg13_lv_nmos[ids] @n.xh.xpdhc.xm1a.nsg13_lv_nmos[ids]
-let n = length(time) - 2
-let t = time[0,n]
+* Take the spec's -20 dBm tones, then -26 dBm where third order dominates
+foreach level -20 -26
+  set prefix = ""
+  if $level = -26
+    set prefix = "small_"
+  end
+  alterparam ptone = $level
+  reset
 
-* Measure the held-pin X and LO levels of the coupled path
-let xp = v(xc.xp)
-let xn = v(xc.xn)
-let vx_mean = mean(xp[0,n] + xn[0,n])/2
-let vx_peak = vecmax(xp[0,n])
-let lqp = v(xc.loqp)
-let lqn = v(xc.loqn)
-let vlo = lqp[0,n] - lqn[0,n]
-let lo_swing = vecmax(abs(vlo))
-let iac = @n.xc.xpdhc.xm1a.nsg13_lv_nmos[ids]
-let iah = @n.xh.xpdhc.xm1a.nsg13_lv_nmos[ids]
-let pdhc_mean_coupled = mean(iac[0,n])
-let pdhc_mean_held = mean(iah[0,n])
-echo "vx_mean = $&vx_mean"
-echo "vx_peak = $&vx_peak"
-echo "lo_swing = $&lo_swing"
-echo "coupled_pdhc_mean = $&pdhc_mean_coupled"
-echo "held_pdhc_mean = $&pdhc_mean_held"
+  * Run both paths, settle 200 ns, then one coherent 100 ns window
+  echo "rfpath_pdhc: two-tone, $level dBm a tone"
+  tran 10p 300n 200n 10p
+  linearize i(vifpc) i(vifnc) i(vifph) i(vifnh) v(rfpc) v(rfnc) v(xc.xp) v(xc.xn) v(xc.loqp) v(xc.loqn) @n.xc.xpdhc.xm1a.nsg13_lv_nmos[ids] @n.xh.xpdhc.xm1a.nsg13_lv_nmos[ids]
+  let n = length(time) - 2
+  let t = time[0,n]
 
-* Take the tones from each path's IF current
-let ptone = -20
-let rfp = v(rfpc)
-let rfn = v(rfnc)
-let vrf = rfp[0,n] - rfn[0,n]
-let arfpin = 2*sqrt(mean(vrf*cos(2*pi*2.05e9*t))^2 + mean(vrf*sin(2*pi*2.05e9*t))^2)
-let ipc = i(vifpc)
-let inc = i(vifnc)
-let iph = i(vifph)
-let inh = i(vifnh)
-let ic = ipc[0,n] - inc[0,n]
-let ih = iph[0,n] - inh[0,n]
-let c40 = 2*sqrt(mean(ic*cos(2*pi*40e6*t))^2 + mean(ic*sin(2*pi*40e6*t))^2)
-let c50 = 2*sqrt(mean(ic*cos(2*pi*50e6*t))^2 + mean(ic*sin(2*pi*50e6*t))^2)
-let c60 = 2*sqrt(mean(ic*cos(2*pi*60e6*t))^2 + mean(ic*sin(2*pi*60e6*t))^2)
-let c70 = 2*sqrt(mean(ic*cos(2*pi*70e6*t))^2 + mean(ic*sin(2*pi*70e6*t))^2)
-let h40 = 2*sqrt(mean(ih*cos(2*pi*40e6*t))^2 + mean(ih*sin(2*pi*40e6*t))^2)
-let h50 = 2*sqrt(mean(ih*cos(2*pi*50e6*t))^2 + mean(ih*sin(2*pi*50e6*t))^2)
-let h60 = 2*sqrt(mean(ih*cos(2*pi*60e6*t))^2 + mean(ih*sin(2*pi*60e6*t))^2)
-let h70 = 2*sqrt(mean(ih*cos(2*pi*70e6*t))^2 + mean(ih*sin(2*pi*70e6*t))^2)
+  * Measure the held-pin X and LO levels of the coupled path
+  let xp = v(xc.xp)
+  let xn = v(xc.xn)
+  let vx_mean = mean(xp[0,n] + xn[0,n])/2
+  let vx_peak = vecmax(xp[0,n])
+  let lqp = v(xc.loqp)
+  let lqn = v(xc.loqn)
+  let vlo = lqp[0,n] - lqn[0,n]
+  let lo_swing = vecmax(abs(vlo))
+  let iac = @n.xc.xpdhc.xm1a.nsg13_lv_nmos[ids]
+  let iah = @n.xh.xpdhc.xm1a.nsg13_lv_nmos[ids]
+  let pdhc_mean_coupled = mean(iac[0,n])
+  let pdhc_mean_held = mean(iah[0,n])
+  echo "{$prefix}vx_mean = $&vx_mean"
+  echo "{$prefix}vx_peak = $&vx_peak"
+  echo "{$prefix}lo_swing = $&lo_swing"
+  echo "{$prefix}coupled_pdhc_mean = $&pdhc_mean_coupled"
+  echo "{$prefix}held_pdhc_mean = $&pdhc_mean_held"
 
-* Undo the RC of the pin hold at each tone
-let tau = 5*100e-12
-let k40 = sqrt(1 + (2*pi*40e6*tau)^2)
-let k50 = sqrt(1 + (2*pi*50e6*tau)^2)
-let k60 = sqrt(1 + (2*pi*60e6*tau)^2)
-let k70 = sqrt(1 + (2*pi*70e6*tau)^2)
-let c40 = c40*k40
-let c50 = c50*k50
-let c60 = c60*k60
-let c70 = c70*k70
-let h40 = h40*k40
-let h50 = h50*k50
-let h60 = h60*k60
-let h70 = h70*k70
+  * Take the tones from each path's IF current
+  let ptone = $level
+  let rfp = v(rfpc)
+  let rfn = v(rfnc)
+  let vrf = rfp[0,n] - rfn[0,n]
+  let arfpin = 2*sqrt(mean(vrf*cos(2*pi*2.05e9*t))^2 + mean(vrf*sin(2*pi*2.05e9*t))^2)
+  let ipc = i(vifpc)
+  let inc = i(vifnc)
+  let iph = i(vifph)
+  let inh = i(vifnh)
+  let ic = ipc[0,n] - inc[0,n]
+  let ih = iph[0,n] - inh[0,n]
+  let c40 = 2*sqrt(mean(ic*cos(2*pi*40e6*t))^2 + mean(ic*sin(2*pi*40e6*t))^2)
+  let c50 = 2*sqrt(mean(ic*cos(2*pi*50e6*t))^2 + mean(ic*sin(2*pi*50e6*t))^2)
+  let c60 = 2*sqrt(mean(ic*cos(2*pi*60e6*t))^2 + mean(ic*sin(2*pi*60e6*t))^2)
+  let c70 = 2*sqrt(mean(ic*cos(2*pi*70e6*t))^2 + mean(ic*sin(2*pi*70e6*t))^2)
+  let h40 = 2*sqrt(mean(ih*cos(2*pi*40e6*t))^2 + mean(ih*sin(2*pi*40e6*t))^2)
+  let h50 = 2*sqrt(mean(ih*cos(2*pi*50e6*t))^2 + mean(ih*sin(2*pi*50e6*t))^2)
+  let h60 = 2*sqrt(mean(ih*cos(2*pi*60e6*t))^2 + mean(ih*sin(2*pi*60e6*t))^2)
+  let h70 = 2*sqrt(mean(ih*cos(2*pi*70e6*t))^2 + mean(ih*sin(2*pi*70e6*t))^2)
 
-* Refer the worse IM3 side of each path to the input
-let coupled_gc_ms = 1e3*c50/arfpin
-let held_gc_ms = 1e3*h50/arfpin
-let coupled_im3_dbc = max(20*log10(c40/c50), 20*log10(c70/c60))
-let held_im3_dbc = max(20*log10(h40/h50), 20*log10(h70/h60))
-let coupled_iip3 = ptone - coupled_im3_dbc/2
-let held_iip3 = ptone - held_im3_dbc/2
-let iip3_gain = coupled_iip3 - held_iip3
-let gc_change = 20*log10(c50/h50)
-echo "rf_pin_amplitude = $&arfpin"
-echo "coupled_gc_ms = $&coupled_gc_ms"
-echo "held_gc_ms = $&held_gc_ms"
-echo "coupled_im3_dbc = $&coupled_im3_dbc"
-echo "held_im3_dbc = $&held_im3_dbc"
-echo "coupled_iip3_dbm = $&coupled_iip3"
-echo "held_iip3_dbm = $&held_iip3"
-echo "pdhc_iip3_gain_db = $&iip3_gain"
-echo "pdhc_gc_change_db = $&gc_change"
+  * Undo the RC of the pin hold at each tone
+  let tau = 5*100e-12
+  let k40 = sqrt(1 + (2*pi*40e6*tau)^2)
+  let k50 = sqrt(1 + (2*pi*50e6*tau)^2)
+  let k60 = sqrt(1 + (2*pi*60e6*tau)^2)
+  let k70 = sqrt(1 + (2*pi*70e6*tau)^2)
+  let c40 = c40*k40
+  let c50 = c50*k50
+  let c60 = c60*k60
+  let c70 = c70*k70
+  let h40 = h40*k40
+  let h50 = h50*k50
+  let h60 = h60*k60
+  let h70 = h70*k70
+
+  * Refer the worse IM3 side of each path to the input
+  let coupled_gc_ms = 1e3*c50/arfpin
+  let held_gc_ms = 1e3*h50/arfpin
+  let coupled_im3_dbc = max(20*log10(c40/c50), 20*log10(c70/c60))
+  let held_im3_dbc = max(20*log10(h40/h50), 20*log10(h70/h60))
+  let coupled_iip3 = ptone - coupled_im3_dbc/2
+  let held_iip3 = ptone - held_im3_dbc/2
+  let iip3_gain = coupled_iip3 - held_iip3
+  let gc_change = 20*log10(c50/h50)
+  echo "{$prefix}rf_pin_amplitude = $&arfpin"
+  echo "{$prefix}coupled_gc_ms = $&coupled_gc_ms"
+  echo "{$prefix}held_gc_ms = $&held_gc_ms"
+  echo "{$prefix}coupled_im3_dbc = $&coupled_im3_dbc"
+  echo "{$prefix}held_im3_dbc = $&held_im3_dbc"
+  echo "{$prefix}coupled_iip3_dbm = $&coupled_iip3"
+  echo "{$prefix}held_iip3_dbm = $&held_iip3"
+  echo "{$prefix}pdhc_iip3_gain_db = $&iip3_gain"
+  echo "{$prefix}pdhc_gc_change_db = $&gc_change"
+  setplot const
+end
 .endc
 .end

@@ -33,7 +33,7 @@ for folder in sys.argv[1:]:
     gain = (db(out1) - input1 + db(out2) - input2) / 2
     iip3 = iip3_dbm(input1, input2, out1, out2, low, high)
     name = pathlib.Path(folder).name
-    print(f"{name}: tone_gain_db = {gain:.2f}")
+    print(f"{name}: if_gain_dbv_per_dbm = {gain:.2f}")
     print(f"{name}: if_tone_dbv = {(db(out1) + db(out2)) / 2:.2f}")
     print(f"{name}: im3_dbc = {max(db(low), db(high)) - (db(out1) + db(out2)) / 2:.2f}")
     print(f"{name}: iip3_dbm = {iip3:.2f}")
