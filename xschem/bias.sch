@@ -58,7 +58,7 @@ C {lab_pin.sym} 820 330 0 1 {name=l26 lab=XR}
 C {lab_pin.sym} 780 300 0 0 {name=l27 lab=VQG}
 C {lab_pin.sym} 820 300 0 1 {name=l28 lab=VSS}
 T {cascode at low density, holds the replica drain near V_X = 0.35 V} 860 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MR1 l=0.2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MR1 l=0.2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l29 lab=XR}
 C {lab_pin.sym} 1620 330 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 1580 300 0 0 {name=l31 lab=VB}

@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.2u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.2u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=XP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {1.5 mA at gm/ID 9 (12.8 mS), 5 um fingers as in the VB replica} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.2u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5 mA at gm/ID 8.6, 4.5 um fingers as in the VB replica} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.2u w=54u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=XN}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=GN}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {1.5 mA at gm/ID 9 (12.8 mS), 5 um fingers as in the VB replica} 60 190 0 0 0.2 0.2 {}
+T {1.5 mA at gm/ID 8.6, 4.5 um fingers as in the VB replica} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=XP}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=VSS}
