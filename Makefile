@@ -72,3 +72,58 @@ build/extracted/core.spice: build/layout/core.gds build/spice/core.spice
 
 build/extracted/core_merged.spice: build/extracted/core.spice layout/merge_fingers.py
 	python3 layout/merge_fingers.py $< $@
+
+# PDHC comparisons: the coupled pair against its gates held at VBA
+corner_tt := tt typ typ 27 1.2
+corner_ss_cold := ss wcs wcs -40 1.08
+corner_ss_hot := ss wcs wcs 85 1.08
+corner_ff_hot := ff bcs bcs 85 1.32
+corner_ff_cold := ff bcs bcs -40 1.32
+
+# Hold the PDHC gates at VBA: drop the coupling caps and tie the gate nets to VBA
+HOLD_PDHC := -e '/^\.subckt pdhc /,/^\.ends/{/cap_cmim/d;s/\<GA[PN]\>/VBA/g}'
+
+build/blocks/pdhc_held.spice: build/xschem/pdhc.spice
+	@mkdir -p build/blocks
+	sed $(HOLD_PDHC) -e 's/^\.subckt pdhc /.subckt pdhc_held /' $< > $@
+
+build/blocks/.spiceinit:
+	@mkdir -p build/blocks
+	{ cat $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit; echo 'set num_threads=1'; } > $@
+
+# Set the corner: process, resistor and capacitor sections, temperature and supply
+build/blocks/rfpath_pdhc-%.sp: benches/blocks/rfpath_pdhc.sp
+	@mkdir -p build/blocks
+	set -- $(corner_$*); sed -e "s/mos_tt/mos_$$1/" -e "s/res_typ/res_$$2/" -e "s/cap_typ/cap_$$3/" \
+	  -e "s/^\.temp 27/.temp $$4/" -e "s/vdd=1.2/vdd=$$5/" $< > $@
+
+.PHONY: rfpath-pdhc
+rfpath-pdhc: all build/blocks/pdhc_held.spice build/blocks/.spiceinit $(CORNERS:%=build/blocks/rfpath_pdhc-%.sp)
+	@for corner in $(CORNERS); do \
+	  echo "rfpath-pdhc: $$corner"; \
+	  (cd build/blocks && ngspice -b rfpath_pdhc-$$corner.sp > rfpath_pdhc-$$corner.log 2>&1) || exit 1; \
+	  grep -E '^(small_)?(coupled|held|pdhc|gmid|vb|vba|lo_swing|vx)' build/blocks/rfpath_pdhc-$$corner.log; \
+	done
+
+# Whole-mixer two-tone at tt with the PDHC gates held at VBA, from a derived core netlist
+build/nopdhc/core.spice: build/spice/core.spice
+	@mkdir -p build/nopdhc
+	sed $(HOLD_PDHC) $< > $@
+	grep -q 'XM1a XP VBA VSS' $@
+
+build/nopdhc/falmix.toml: signoff/falmix.toml
+	@mkdir -p build/nopdhc
+	sed 's|^schematic = "build/spice/core.spice"|schematic = "build/nopdhc/core.spice"|' $< > $@
+	grep -q 'build/nopdhc/core.spice' $@
+
+# Both two-tones run on the schematic core, because the drawn core has its PDHC coupled
+.PHONY: twotone-nopdhc twotone-pdhc-schematic twotone-compare
+twotone-pdhc-schematic: all
+	signoff sim signoff/falmix.toml twotone --corner tt --schematic --out build/signoff/twotone-pdhc-schematic
+
+twotone-nopdhc: all build/nopdhc/core.spice build/nopdhc/falmix.toml
+	signoff sim build/nopdhc/falmix.toml twotone --corner tt --schematic --out build/signoff/twotone-nopdhc
+
+# Compare by output IP3, which ranks IM3 at equal IF output
+twotone-compare: twotone-pdhc-schematic twotone-nopdhc
+	python3 benches/blocks/twotone_oip3.py build/signoff/twotone-pdhc-schematic build/signoff/twotone-nopdhc

@@ -4,8 +4,8 @@
 # Each MOS pair is split into two halves, so gm_nf, pd_nf, qd_nf and pm_nf must be even.
 # A resistor chain with an even _seg has both ends at its bottom. With an odd _seg the top end
 # drops past the body, which needs units at least 1.2 um wide. rd_w 0 leaves R_D out.
-set gm_w 60;     set gm_l 0.2;    set gm_nf 12
-set pd_w 12;     set pd_l 0.2;    set pd_nf 8
+set gm_w 54;     set gm_l 0.2;    set gm_nf 12
+set pd_w 24;     set pd_l 0.13;   set pd_nf 16
 set pdc_w 18;    set pdc_l 18
 set pdr_w 0.5;   set pdr_l 110;   set pdr_seg 8
 set qd_w 30;     set qd_l 0.13;   set qd_nf 10
@@ -13,7 +13,7 @@ set qdum_nf 4
 set pm_w 1260;   set pm_l 0.3;    set pm_nf 126
 set rl_kind rsil; set rl_w 2;     set rl_l 214;   set rl_seg 4
 set rs_kind rppd; set rs_w 20;    set rs_l 1.27;  set rs_seg 1
-set rd_kind rppd; set rd_w 2;     set rd_l 27.5;  set rd_seg 2
+set rd_kind rppd; set rd_w 2;     set rd_l 32;    set rd_seg 2
 set tr_w 1.0;    set tr_l 10.1
 set tp_wf 4;     set tp_l 0.13
 set inv_pw 1;    set inv_nw 0.5;  set inv_l 0.13
