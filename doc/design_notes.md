@@ -25,6 +25,46 @@ common mode rises.
 **PDHC bias resistor too short.** A 0.5 x 100 um rppd is 51 kohm at typical and falls below
 50 kohm at res_bcs. It is now 110 um long (about 56 kohm).
 
+**PDHC at work (RF-path comparison).** `make rfpath-pdhc` runs `benches/blocks/rfpath_pdhc.sp`
+at the five corners. It builds two RF paths in one netlist, each with its own bias block, rfin,
+gm, quad and LO buffer at 0 dBm, and holds their IF pins at 0.7 V through 5 ohm and 100 pF. One
+path has the PDHC coupled; in the other the coupling capacitors are removed and the gates tied
+to VBA (`build/blocks/pdhc_held.spice`, made from the product netlist by sed). The gm bias, the
+PDHC size and VBA were swept together. The final sizes are gm 54/0.2 um (12 fingers, gm/ID 8.6),
+PDHC 24/0.13 um (16 fingers) and VBA from a 2.5 uA diode (0.374 V at tt, 6.4 uA static and
+13.4 uA mean a device with the LO running). IIP3 in dBm, coupled against held:
+
+| corner | -20 dBm tones | -26 dBm tones |
+|---|---|---|
+| tt | 10.01 against 9.57 (+0.44 dB) | 9.50 against 9.51 (-0.01 dB) |
+| ss_cold | 9.16 against 8.86 (+0.30 dB) | 7.34 against 8.58 (-1.24 dB) |
+| ss_hot | 8.29 against 8.04 (+0.25 dB) | 7.79 against 8.11 (-0.32 dB) |
+| ff_hot | 8.61 against 8.41 (+0.20 dB) | 8.71 against 8.42 (+0.28 dB) |
+| ff_cold | 10.39 against 9.85 (+0.54 dB) | 10.16 against 9.73 (+0.43 dB) |
+
+At the specification's -20 dBm tones the coupled path wins at every corner, by 0.20 to 0.54 dB.
+At -26 dBm, where the third-order term alone sets IM3, it loses at tt, ss_cold and ss_hot, so the
+gain at -20 dBm comes from higher-order terms and the PDHC does not yet cancel the third-order
+term at small signal. This stays open. The cause found so far is the 4 GHz common-mode ripple of
+about 0.1 V at the X nodes, which reaches the weak-inversion PDHC gates through the coupling
+capacitors and turns the PDHC's IM3 60 to 110 deg away from the phase that cancels. With an
+ideal ripple-free gate drive (a sweep copy with behavioural sources only) the angle came within
+4 deg of cancelling and the gain was +0.6 dB at 7.7 uA. Two remedies were tried and dropped:
+the PDHC sources on a capacitor-coupled common node cost 0.6 dB of gain and cancelled less, and
+the sources tied to the X common mode through rppd left the pair no V_DS.
+
+**PDHC sizes swept.** 24 um beat 12, 36, 48 and 96 um, and L = 0.13 um beat 0.2 and 0.5 um.
+Coupling capacitors of 6 to 15 um turned the PDHC's IM3 further from cancelling, and 21 to 30 um
+settle too slowly for the bench. A wider gm (70 to 100 um) made the PDHC worse and raised the
+gain. The narrower gm (54 against 60 um) is more compressive, which the expansive PDHC then
+offsets, and costs 0.35 dB of gain, which R_D of 4.2 kohm (from 3.6 kohm) gives back.
+
+**Bench scatter larger than the effect.** With the IF pins on a plain DC source, the
+interpolation of the large LO-harmonic currents scattered IM3 by about 0.5 dB. The 5 ohm and
+100 pF hold, with the RC divided out at each tone, brings two identical held paths within
+0.013 dB of each other, and a rerun at reltol 1e-5 with a 5 ps step moved the tt figure at
+-26 dBm by 0.03 dB.
+
 ## IF load and common-mode loop
 
 **PMOS sources too narrow.** At L = 0.5 um a 160 um PMOS had 0.34 V of overdrive at ss_hot. A
