@@ -52,7 +52,8 @@ def merge(lines):
         widths = {p["w"] for _, _, p in fingers}
         if len(widths) != 1:
             raise SystemExit(f"merge_fingers: fingers of unequal width on gate {gate}: {sorted(widths)}")
-        text = f"XM{index} {drain} {gate} {source} {bulk} {model} l={length} ng={len(fingers)}"
+        # Name each device after its gate net, so that noise summaries can tell the blocks apart
+        text = f"XM{index}_{gate} {drain} {gate} {source} {bulk} {model} l={length} ng={len(fingers)}"
         text += "".join(f" {name}={sums[name]:.6g}" for name in SUMMED if name in sums)
         text += "".join(f" {k}={v}" for k, v in others)
         merged.append(text + "\n")

@@ -11,8 +11,9 @@ from falmix.noise import read_ascii_raw, running_split  # noqa: E402
 
 # Ahead of the quad: the source, gm and the PDHC, whose flicker noise the running LO moves away
 SOURCE = ["rgp", "rgn"]
-AHEAD = [".xcore.xgm.", ".xcore.xpdhc."]
-BEHIND = [".xcore.xquad.", ".xcore.xload.", ".xcmfb.", ".xbias.", ".xlobuf.", "rnext", "rlop", "rlon"]
+# The drawn core's devices carry their gate net in their name; its other devices count behind
+AHEAD = [".xcore.xgm.", ".xcore.xpdhc.", "_gp.", "_gn.", "_xpdhc_gap.", "_xpdhc_gan."]
+BEHIND = [".xcore.", ".xcmfb.", ".xbias.", ".xlobuf.", "rnext", "rlop", "rlon"]
 
 # Half of the source resistors' noise is the RF termination's, which is the mixer's own
 path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise.raw"
