@@ -104,3 +104,145 @@ for them before they were written down.
      - The fit must use RF tones near 2 GHz with the LO running, and must change a3 when the
        PDHC coupling is removed.
      - Not built yet (the model is pending with this rule in its row).
+
+Findings on the first cut and on the revised plan
+-------------------------------------------------
+
+The first cut and the revisions that followed were read again against the specification. Unless
+another run is named, the results below come from ``signoff sim signoff/falmix.toml BENCH
+--corner CORNER`` with the drawn core extracted (Magic, capacitance only, fingers merged by
+``layout/merge_fingers.py``), on the design as committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - DR9
+     - The two-tone gives -4.86 dBm at ss_hot at 11.9 dB of gain, because the IF swing exceeds
+       the room of the switches and of the PMOS sources.
+     - blocking
+     - R_D (rppd, 4.2 kohm) across the IF pins and VQG 41 mV lower.
+     - ``gain``: 7.39 dB (ff_hot) to 9.69 dB (ss_cold). Two-tones on the schematic before the
+       last gm and R_D change: +3.69 dBm at tt, +1.78 dBm at ss_hot, +2.58 (ss_cold), +3.93
+       (ff_hot), +5.07 (ff_cold). The extracted two-tones at tt and ss_hot run in CI.
+   * - DR10
+     - gm sat at its g3 zero, so the PDHC cancelled nothing.
+     - serious
+     - gm 54/0.2 um, PDHC 24/0.13 um, VBA from a 2.5 uA diode.
+     - ``make rfpath-pdhc``: with -20 dBm tones the coupled path beats the held one at every
+       corner by 0.20 to 0.54 dB. At -26 dBm it loses at tt, ss_cold and ss_hot, so the
+       third-order cancellation at small signal is still open (design notes).
+   * - DR11
+     - The frozen-quad noise estimate passes gm's flicker noise to the IF.
+     - serious
+     - Sources ahead of the quad at their 20 MHz level, those behind at 500 kHz.
+     - ``noise``: 13.1 to 18.4 dB, 16.3 dB at tt (estimate). The row stays open.
+   * - DR12
+     - ``cm`` compared adjacent windows.
+     - minor
+     - Windows 0.5 us apart.
+     - ``cm``: at most 2.5 uV apart, IF common mode 0.702 to 0.706 V.
+   * - DR13
+     - Function at tt only, start-up not shown.
+     - serious
+     - Rows ``function`` and ``startup``.
+     - ``gain``: the 50 MHz tone is 75.1 to 92.7 dB clean. ``startup``: 0.702 to 0.706 V
+       1.5 us after VDD rises from 0 V.
+   * - DR14
+     - The stack under the IF pins does not fit in 0.65 V.
+     - blocking
+     - Lower gain, VQG 41 mV lower, gm at 1.5 mA in 54 um.
+     - ``gain``: V_X 0.304 to 0.336 V mean and 0.355 to 0.399 V peak, least quad V_DS 0.274 V.
+       ``twotone`` prints the least switch V_DS (schematic: 0.095 V at ss_cold, 0.121 V at
+       ss_hot).
+   * - DR15
+     - A bleed source loads the X nodes.
+     - serious
+     - Moot, the bleed was dropped.
+     - none needed
+   * - DR16
+     - An uncompensated sense divider costs 27 deg.
+     - serious
+     - Capacitors across the upper legs, kept.
+     - ``stb``: 80.1 to 81.7 deg, 12.9 to 16.6 MHz. The planted fault without them gives
+       25.7 deg at tt and is caught by ``cmfb_pm``.
+   * - DR17
+     - The bench table exceeds the CI time.
+     - serious
+     - ``function`` on ``gain``, two-tones at tt and ss_hot only, faults on short benches.
+     - The extracted core runs 5 times faster after finger merging (design notes).
+   * - DR18
+     - The model's loop needs DC gain and pole from ``stb``.
+     - minor
+     - Model issue.
+     - Not built yet.
+   * - DR19
+     - The PMOS reaches triode at the IF peaks at ss_hot.
+     - serious
+     - PMOS 1260/0.3 um, R_S 20 ohm rppd.
+     - ``twotone`` prints the PMOS margin: 52 mV at ss_hot on the schematic with R_D 3.6 kohm.
+       ``op``: at least 0.204 V at the LO crossing.
+   * - DR20
+     - R_D alone cannot serve ff_hot and ss_hot.
+     - serious
+     - R_D from both corners, the fast-hot crossing kept as a row.
+     - ``gain`` at ff_hot with 1.08 V: 6.84 dB. The gain spread from ss_hot to ff_hot is
+       still 1.46 dB.
+   * - DR21
+     - The trim LSB of 0.35% leaves too much imbalance.
+     - serious
+     - LSB 0.199%, balanced at code 15.
+     - ``benches/blocks/ifload_trim.sp`` at tt: +3.05% and -3.19%. ``stb``: the angle at
+       400 kHz is at most 1.73 deg, and the row is tightened to 3 deg.
+   * - DR22
+     - In the whole mixer a lower gain raises IIP3 without any cancellation.
+     - minor
+     - Compare by output IP3.
+     - ``make twotone-compare`` at tt on the schematic (before the last R_D change): output IP3
+       6.19 dBV with the PDHC against 6.18 dBV without, so the whole mixer shows no
+       cancellation.
+
+Crossings
+---------
+
+``make crossings`` (``benches/crossings.py``) ran ``gain``, ``op``, ``stb`` and ``kick`` once
+on the schematic core at the crossings of the ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - gain
+     - sat. margin
+     - phase margin
+     - kick residual
+     - note
+   * - ss, -40 C, 1.32 V, wcs
+     - 10.59 dB
+     - 65.9 mV
+     - 82.0 deg
+     - 0.5 uV
+     - LO swing 0.656 V
+   * - ff, 85 C, 1.08 V, bcs
+     - 7.01 dB
+     - 140.6 mV
+     - 83.3 deg
+     - 0.1 uV
+     - kept as the row ``cg_fast_hot_low`` (extracted: 6.84 dB)
+   * - ss, 85 C, 1.08 V, bcs
+     - 6.63 dB
+     - 93.0 mV
+     - 83.5 deg
+     - 0.1 uV
+     - meets 6 dB, misses the 7 dB target; PDHC mean current 9.2 uA
+   * - ff, -40 C, 1.32 V, wcs
+     - 10.87 dB
+     - 130.2 mV
+     - 81.7 deg
+     - 0.6 uV
+     - LO swing 0.661 V
