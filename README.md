@@ -21,44 +21,48 @@ for IIP2.
 
 ## Results
 
-Every figure below is a schematic figure (transistors, with estimated wire loads) from
-`signoff run signoff/falmix.toml`, at the five corners of the specification (tt; ss_cold and
-ss_hot at 1.08 V; ff_hot and ff_cold at 1.32 V). The model and the layout are not built yet, so
-rows that need them are open.
+The figures below come from `signoff sim signoff/falmix.toml BENCH --corner CORNER` at the five
+corners of the specification (tt; ss_cold and ss_hot at 1.08 V; ff_hot and ff_cold at 1.32 V).
+"Extracted" means the drawn core (`layout/core.tcl`, Magic extraction with capacitance, fingers
+merged) inside the schematic of the other blocks. The model is not built yet, so the rows that
+need it are open.
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
-| 500 kHz IF tone over other IF components (bench `tone`) | at least 40 dB | 81.2 dB | tt only | schematic |
-| Conversion gain at 50 MHz IF (bench `gain`) | at least 6 dB | 10.37 to 12.42 dB | ff_hot | schematic |
-| Power at tt (bench `gain`) | at most 10 mW | 6.68 mW | tt only | schematic |
-| IF output common mode (bench `cm`) | 0.65 to 0.75 V | 0.693 to 0.702 V | ss_hot | schematic |
-| CMFB phase margin (bench `stb`) | at least 55 deg | 82.7 to 84.3 deg | ss_cold | schematic |
-| IIP3, one transistor two-tone at tt (bench `twotone`) | at least -3 dBm (stretch) | +0.79 dBm | tt only | schematic |
-| IIP3, one transistor two-tone at ss_hot (bench `twotone`, project row) | at least -3 dBm | -4.86 dBm, open | ss_hot only | schematic |
+| 50 MHz IF tone over other IF components (bench `gain`) | at least 40 dB | 75.1 to 92.7 dB | ss_cold | extracted |
+| Conversion gain at 50 MHz IF (bench `gain`) | at least 6 dB | 7.39 to 9.69 dB | ff_hot | extracted |
+| Gain at ff_hot with 1.08 V (bench `gain`, project row) | at least 6 dB | 6.84 dB | | extracted |
+| Power at tt (bench `gain`) | at most 10 mW | 6.67 mW | tt only | extracted |
+| IF common mode (bench `cm`) | 0.65 to 0.75 V | 0.702 to 0.706 V | ff_hot | extracted |
+| IF common mode after power-up (bench `startup`) | 0.65 to 0.75 V | 0.702 to 0.706 V | ff_hot | extracted |
+| CMFB phase margin (bench `stb`) | at least 55 deg | 80.1 to 81.7 deg | ss_cold | extracted |
+| IIP3, transistor two-tones (bench `twotone`) | at least -3 dBm | +1.78 (ss_hot) to +5.07 dBm (ff_cold), +3.69 dBm at tt | ss_hot | schematic, R_D 3.6 kohm and gm 60 um |
 | IIP3 at every corner | at least -3 dBm | open | | model, not built |
 | IIP2 after trim, worst of 10 samples | at least 55 dBm | open | | model, not built |
 | Model gain against transistors | at most 1 dB | open | | model, not built |
-| DSB noise figure at 500 kHz (bench `noise`, estimate with the quad frozen) | at most 14 dB (stretch) | 21.1 to 24.2 dB | ss_hot | schematic |
+| DSB noise figure at 500 kHz (bench `noise`, estimate) | at most 14 dB (stretch) | 13.1 to 18.4 dB | ss_hot | extracted |
 | Input 1 dB compression | at least -12 dBm (stretch) | open | | model, not built |
 
-The project adds rows of its own for the design review. They hold at every corner.
+The project's own rows hold at every corner (extracted):
 
 | row | limit | result | worst corner |
 |---|---|---|---|
-| CMFB unity-gain frequency (bench `stb`) | at least 5 MHz | 8.66 to 11.4 MHz | ff_hot |
-| Angle of T/(1+T) at 400 kHz (bench `stb`) | at most 5 deg | 2.0 to 2.6 deg | ss_hot |
-| Common-mode settling, last two 100 ns windows (bench `cm`) | at most 2 mV | 0.2 uV | tt |
-| LO swing at the quad gates (bench `gain`) | 0.5 to 0.7 V peak differential | 0.536 to 0.611 V | ff_hot |
-| PDHC mean current with the LO running (bench `gain`) | 10 to 50 uA at tt | 15.6 uA | tt only |
-| Least quad V_DS (bench `gain`) | at least 0.15 V | 0.242 to 0.285 V | ss_cold |
-| Saturation margin of load PMOS and OTA (bench `op`) | at least 50 mV | 59 to 160 mV | ss_cold |
-| X-node imbalance after a kick, LO stopped (bench `kick`) | at most 1 mV | 1.1 uV | ss_hot |
+| CMFB unity-gain frequency (bench `stb`) | at least 5 MHz | 12.9 to 16.6 MHz | ff_hot |
+| Angle of T/(1+T) at 400 kHz (bench `stb`) | at most 3 deg | 1.42 to 1.73 deg | ss_hot |
+| Common-mode settling, windows 0.5 us apart (bench `cm`) | at most 2 mV | 2.5 uV | ss_hot |
+| LO swing at the quad gates (bench `gain`) | 0.5 to 0.7 V peak differential | 0.541 to 0.617 V | ff_hot |
+| PDHC mean current at tt (bench `gain`) | 10 to 50 uA | 12.6 uA | tt only |
+| Least quad V_DS (bench `gain`) | at least 0.15 V | 0.274 to 0.329 V | ss_cold |
+| Saturation margin of load PMOS and OTA (bench `op`) | at least 50 mV | 61.7 to 130.8 mV | ss_cold |
+| X-node imbalance after a kick, LO stopped (bench `kick`) | at most 1 mV | 0.77 uV | ss_hot |
+| Mismatch, 10 samples at tt (`op`, `stb`, `kick`) | IF common mode within 25 mV, margins as above | 0.702 to 0.706 V, 107.9 mV, 79.9 deg, 0.41 uV | |
 
+The drawn core is 216.8 x 201.5 um and passes DRC and LVS (`signoff run signoff/core.toml`).
 The list of what is still open, with reasons, is `signoff/pending`.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice and the
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, netgen, KLayout and the
 sign-off command `signoff`, which the project needs and does not contain. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed
 in `signoff/pending`.
@@ -66,16 +70,21 @@ in `signoff/pending`.
 Set up the packages that the project uses, then build it and run the sign-off:
 
 ```
-apt-get install -y make && python3 -m pip install numpy scipy pytest
+apt-get install -y make && python3 -m pip install numpy scipy pytest klayout
 make && signoff run signoff/falmix.toml
 ```
 
 `bash .ci/run` does both, runs the unit tests (`make test`) and prints `signoff/pending`. On a
-clean clone with 8 cores it took 1195 s, most of it in the two transistor two-tones.
+clean clone with 8 cores it took 1195 s before the core was drawn; the run time with the extracted core was not yet measured when this was written.
 
 While designing, one bench at one corner runs with
 `make && signoff sim signoff/falmix.toml gain --corner tt`. A transistor two-tone at any corner,
-which takes about 20 minutes, runs with `make twotone-CORNER` (for example `make twotone-ss_hot`).
+which takes about 30 minutes on the extracted core, runs with `make twotone-CORNER` (for example
+`make twotone-ss_hot`), and all five with `make twotone-all`. `make rfpath-pdhc` compares the RF
+path with and without the PDHC at every corner, `make twotone-compare` compares the whole mixer
+with and without it at tt by output IP3, and `make crossings` runs the short benches at the
+crossings of the ranges. The IP has no logic: the trim is five static pins through inverters,
+so no synthesis flow applies.
 
 ## Layout of the repository
 
@@ -87,4 +96,5 @@ which takes about 20 minutes, runs with `make twotone-CORNER` (for example `make
 | `python/falmix/` | measurement code: records, coherent tones, intercept points |
 | `tests/` | unit tests, with synthetic records in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | Magic script of the drawn core, EXTBlock fix-up, finger merging and the picture |
+| `doc/` | design review, design notes and the drawn core (`doc/core.png`, made by `make doc/core.png`) |
