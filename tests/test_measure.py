@@ -106,8 +106,8 @@ def test_time_going_back_fails(tmp_path):
 NOISE_GROUPS = (["rgp", "rgn"], [".xcore.xgm."], [".xcore.xload."])
 
 
-def test_noise_split_takes_gm_white_and_load_at_the_if():
-    vectors = read_ascii_raw(CASES / "noise_split.raw")
+def test_noise_split_takes_gm_white_and_load_at_the_if(noise_cases):
+    vectors = read_ascii_raw(noise_cases / "noise_split.raw")
     nf_db, shares = running_split(vectors, *NOISE_GROUPS, source_fraction=0.5)
     # Source 1, ahead 4 (white) + 1 (termination), behind 4, in units of 1e-18 V^2/Hz
     assert nf_db == pytest.approx(10 * math.log10(10 * math.pi ** 2 / 8), abs=0.01)
@@ -115,12 +115,12 @@ def test_noise_split_takes_gm_white_and_load_at_the_if():
     assert shares["behind"] == pytest.approx(0.4, abs=1e-3)
 
 
-def test_noise_generator_parts_are_not_counted_twice():
-    totals = device_totals(read_ascii_raw(CASES / "noise_split.raw"))
+def test_noise_generator_parts_are_not_counted_twice(noise_cases):
+    totals = device_totals(read_ascii_raw(noise_cases / "noise_split.raw"))
     assert sorted(totals) == ["n.xcore.xgm.xm1.nsg13_lv_nmos", "n.xcore.xload.xmpp.nsg13_lv_pmos", "rgn", "rgp"]
 
 
 @pytest.mark.parametrize("name", ["noise_cut.raw", "noise_stray.raw"])
-def test_damaged_noise_summary_fails(name):
+def test_damaged_noise_summary_fails(noise_cases, name):
     with pytest.raises(RecordError):
-        running_split(read_ascii_raw(CASES / name), *NOISE_GROUPS, source_fraction=0.5)
+        running_split(read_ascii_raw(noise_cases / name), *NOISE_GROUPS, source_fraction=0.5)

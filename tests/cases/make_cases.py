@@ -58,10 +58,9 @@ def main():
     (HERE / "short.dat").write_text("\n".join(good[:1000]) + "\n")
     print("wrote short.dat: ends before the window")
 
-    noise_cases()
 
 
-def write_raw(name, vectors, comment, cut=0):
+def write_raw(folder, name, vectors, comment, cut=0):
     # ASCII raw file as ngspice writes a noise plot, optionally cut short by some lines
     names = list(vectors)
     points = len(vectors[names[0]])
@@ -75,11 +74,12 @@ def write_raw(name, vectors, comment, cut=0):
             lines.append(f"{prefix}\t{vectors[vector][point]:.15e}")
     if cut:
         lines = lines[:-cut]
-    (HERE / name).write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
     print(f"wrote {name}: {comment}")
 
 
-def noise_cases():
+def noise_cases(folder):
+    """Write the noise summaries into folder; the tests call this, so nothing is committed."""
     # Source, one gm device with a flicker part and one load device, at 500 kHz and 20 MHz
     vectors = {
         "frequency": [500e3, 20e6],
@@ -90,11 +90,11 @@ def noise_cases():
         "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos_flicker": [12 ** 0.5 * 1e-9, 0.0],
         "onoise_n.xcore.xload.xmpp.nsg13_lv_pmos": [2e-9, 1e-9],
     }
-    write_raw("noise_split.raw", vectors, "noise summary with a known split")
-    write_raw("noise_cut.raw", vectors, "the same cut short by two values", cut=2)
+    write_raw(folder, "noise_split.raw", vectors, "noise summary with a known split")
+    write_raw(folder, "noise_cut.raw", vectors, "the same cut short by two values", cut=2)
     stray = dict(vectors)
     stray["onoise_n.xstray.xm9.nsg13_lv_nmos"] = [0.0, 0.0]
-    write_raw("noise_stray.raw", stray, "the same with a device in no group")
+    write_raw(folder, "noise_stray.raw", stray, "the same with a device in no group")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,9 @@ record (a header of column names, then one row a time point) with an uneven time
 | `truncated.dat` | `tone_clean.dat` cut short in its last row |
 | `garbled.dat` | `tone_clean.dat` with one row that is not numbers |
 | `short.dat` | `tone_clean.dat` ending before the measurement window |
-| `noise_split.raw` | ASCII noise summary: source resistors, one gm device (with its flicker part) and one load device at 500 kHz and 20 MHz, whose split gives F = 10 |
-| `noise_cut.raw` | `noise_split.raw` cut short by two values |
-| `noise_stray.raw` | `noise_split.raw` with a device that belongs to no group |
+
+The noise tests write three ASCII noise summaries with `noise_cases()` of `make_cases.py` into a
+temporary folder as they start, so none is committed: `noise_split.raw` (source resistors, one gm
+device with its flicker part and one load device at 500 kHz and 20 MHz, whose split gives
+F = 10), `noise_cut.raw` (the same cut short by two values) and `noise_stray.raw` (the same with a
+device that belongs to no group).
