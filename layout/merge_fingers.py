@@ -77,6 +77,12 @@ def eliminate_floating(lines):
             continue
         kept.append(line)
 
+    # A net that a device reaches is not floating, whatever Rfloat says
+    for line in kept:
+        fields = line.split()
+        if fields and fields[0][0] in "XxRrMm" and set(fields[1:5]) & floating:
+            raise SystemExit(f"merge_fingers: floating net on a device in '{line.strip()}'")
+
     # Eliminate one floating net at a time; couplings between its neighbours grow by Ci*Cj/sum
     before = sum(couplings.values())
     for net in sorted(floating):
@@ -84,6 +90,8 @@ def eliminate_floating(lines):
         for other in edges:
             del couplings[frozenset((net, other))]
         total = sum(edges.values())
+        if total <= 0:
+            continue
         names = sorted(edges)
         for i, first in enumerate(names):
             for second in names[i + 1:]:
