@@ -176,3 +176,28 @@ capacitors between them. The gain bench took 499 s at ss_hot against about 80 s 
 takes with summed junction areas, and folds each floating net into its neighbours by the
 star-mesh transform, which is exact for a net that only capacitors reach. The same bench then
 takes 95 s and gives the same figures to the last printed digit (cg 9.09 dB, V_X 0.328 V).
+
+## Benches and sign-off
+
+**Noise split could not tell the drawn core's devices apart.** Magic names devices by number,
+so the post of `noise` refused the extracted core's devices as belonging to no group.
+`layout/merge_fingers.py` now names each merged device after its gate net, and the post counts
+devices on GP, GN and the PDHC gates ahead of the quad and every other core device behind it.
+The core's resistors (the PDHC bias resistors among them) are thereby taken at 500 kHz, which
+overstates them, and the estimate rose from 13.96 to 16.3 dB at tt with R_D added.
+
+**Two-tones timed out on the extracted core.** With eight runs sharing eight cores, the
+two-tones at tt and ss_hot had not finished after 25 minutes. The bench now allows 30 minutes,
+and `patience = 2` in `signoff/falmix.toml` doubles every time-out for the loaded CI machine.
+
+**The core's gain row needs every block drawn.** `signoff run signoff/core.toml` judges `cg` on
+a gain bench that still holds the schematics of rfin, lobuf, cmfb and bias, so the row fails
+as not laid out although it is met with the extracted core (7.39 to 9.69 dB). It is listed in
+`signoff/pending` until those blocks are drawn.
+
+**Gain at ss with bcs passives.** The crossing run (`make crossings`) gave 6.63 dB on the
+schematic core at ss, 85 C and 1.08 V with bcs resistors and capacitors, where rppd R_D and
+the rsil R_L are both at their lowest while gm is slow. It meets the specification's 6 dB and
+misses the 7 dB target, and the PDHC mean current there is 9.2 uA. The signoff corners cannot
+set the passives apart from the transistors, so the case is kept in the crossings table of the
+design review rather than as a row.
