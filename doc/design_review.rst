@@ -127,9 +127,9 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
        the room of the switches and of the PMOS sources.
      - blocking
      - R_D (rppd, 4.2 kohm) across the IF pins and VQG 41 mV lower.
-     - ``gain``: 7.39 dB (ff_hot) to 9.69 dB (ss_cold). Two-tones on the schematic before the
-       last gm and R_D change: +3.69 dBm at tt, +1.78 dBm at ss_hot, +2.58 (ss_cold), +3.93
-       (ff_hot), +5.07 (ff_cold). The extracted two-tones at tt and ss_hot run in CI.
+     - ``gain``: 7.39 dB (ff_hot) to 9.69 dB (ss_cold). ``twotone`` (extracted, in CI):
+       +3.49 dBm at tt and +1.83 dBm at ss_hot. The other corners were run on the schematic
+       before the last gm and R_D change: +2.58 (ss_cold), +3.93 (ff_hot), +5.07 dBm (ff_cold).
    * - DR10
      - gm sat at its g3 zero, so the PDHC cancelled nothing.
      - serious
@@ -158,8 +158,8 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - blocking
      - Lower gain, VQG 41 mV lower, gm at 1.5 mA in 54 um.
      - ``gain``: V_X 0.304 to 0.336 V mean and 0.355 to 0.399 V peak, least quad V_DS 0.274 V.
-       ``twotone`` prints the least switch V_DS (schematic: 0.095 V at ss_cold, 0.121 V at
-       ss_hot).
+       ``twotone`` prints the least switch V_DS: 0.126 V at ss_hot and 0.133 V at tt (extracted),
+       0.095 V at ss_cold (schematic, earlier sizes).
    * - DR15
      - A bleed source loads the X nodes.
      - serious
@@ -185,7 +185,7 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - The PMOS reaches triode at the IF peaks at ss_hot.
      - serious
      - PMOS 1260/0.3 um, R_S 20 ohm rppd.
-     - ``twotone`` prints the PMOS margin: 52 mV at ss_hot on the schematic with R_D 3.6 kohm.
+     - ``twotone`` prints the PMOS margin: 55.7 mV at ss_hot and 209 mV at tt (extracted).
        ``op``: at least 0.204 V at the LO crossing.
    * - DR20
      - R_D alone cannot serve ff_hot and ss_hot.
