@@ -78,7 +78,10 @@ make && signoff run signoff/falmix.toml
 ```
 
 `bash .ci/run` does both, runs the unit tests (`make test`) and prints `signoff/pending`. On a
-clean clone with 8 cores it took 1195 s before the core was drawn; the run time with the extracted core was not yet measured when this was written.
+clean clone with 8 cores and an empty HOME it took 36 min 10 s (115 min of CPU), most of it in
+the two transistor two-tones on the extracted core. One run of each bench at tt took: `twotone`
+1710 s, `tone` 559 s, `cm` 188 s, `startup` 169 s, `gain` 86 s, `kick` 7 s, and `stb`, `op`
+and `noise` about a second each.
 
 While designing, one bench at one corner runs with
 `make && signoff sim signoff/falmix.toml gain --corner tt`. A transistor two-tone at any corner,
