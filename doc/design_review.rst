@@ -128,8 +128,8 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - blocking
      - R_D (rppd, 4.2 kohm) across the IF pins and VQG 41 mV lower.
      - ``gain``: 7.39 dB (ff_hot) to 9.69 dB (ss_cold). ``twotone`` (extracted, in CI):
-       +3.49 dBm at tt and +1.83 dBm at ss_hot. The other corners were run on the schematic
-       before the last gm and R_D change: +2.58 (ss_cold), +3.93 (ff_hot), +5.07 dBm (ff_cold).
+       +3.49 dBm at tt and +1.83 dBm at ss_hot. ``make twotone-CORNER`` (extracted): +2.65
+       (ss_cold), +3.93 (ff_hot), +4.85 dBm (ff_cold).
    * - DR10
      - gm sat at its g3 zero, so the PDHC cancelled nothing.
      - serious
@@ -159,7 +159,7 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - Lower gain, VQG 41 mV lower, gm at 1.5 mA in 54 um.
      - ``gain``: V_X 0.304 to 0.336 V mean and 0.355 to 0.399 V peak, least quad V_DS 0.274 V.
        ``twotone`` prints the least switch V_DS: 0.126 V at ss_hot and 0.133 V at tt (extracted),
-       0.095 V at ss_cold (schematic, earlier sizes).
+       0.100 V at ss_cold (extracted).
    * - DR15
      - A bleed source loads the X nodes.
      - serious
@@ -203,9 +203,9 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - In the whole mixer a lower gain raises IIP3 without any cancellation.
      - minor
      - Compare by output IP3.
-     - ``make twotone-compare`` at tt on the schematic (before the last R_D change): output IP3
-       6.19 dBV with the PDHC against 6.18 dBV without, so the whole mixer shows no
-       cancellation.
+     - ``make twotone-compare`` at tt on the schematic core: output IP3 6.77 dBV with the PDHC
+       against 6.52 dBV without (IM3 -47.8 against -47.7 dBc at -17.1 and -17.3 dBV of IF), so
+       the whole mixer gains 0.25 dB of output IP3 from it.
 
 Crossings
 ---------

@@ -37,7 +37,7 @@ need it are open.
 | IF common mode after power-up (bench `startup`) | 0.65 to 0.75 V | 0.702 to 0.706 V | ff_hot | extracted |
 | CMFB phase margin (bench `stb`) | at least 55 deg | 80.1 to 81.7 deg | ss_cold | extracted |
 | IIP3, transistor two-tone at tt and ss_hot (bench `twotone`, in `.ci/run`) | at least -3 dBm | +3.49 dBm at tt, +1.83 dBm at ss_hot | ss_hot | extracted |
-| IIP3, transistor two-tones at the other corners (`make twotone-all`) | at least -3 dBm | +2.58 (ss_cold), +3.93 (ff_hot), +5.07 dBm (ff_cold) | | schematic, R_D 3.6 kohm and gm 60 um |
+| IIP3, transistor two-tones at the other corners (`make twotone-CORNER`) | at least -3 dBm | +2.65 (ss_cold), +3.93 (ff_hot), +4.85 dBm (ff_cold) | | extracted |
 | 500 kHz IF tone over other IF components (bench `tone`, tt) | at least 40 dB | 64.8 dB | tt only | extracted |
 | IIP3 at every corner | at least -3 dBm | open | | model, not built |
 | IIP2 after trim, worst of 10 samples | at least 55 dBm | open | | model, not built |
@@ -55,7 +55,7 @@ The project's own rows hold at every corner (extracted):
 | LO swing at the quad gates (bench `gain`) | 0.5 to 0.7 V peak differential | 0.541 to 0.617 V | ff_hot |
 | PDHC mean current at tt (bench `gain`) | 10 to 50 uA | 12.6 uA | tt only |
 | Least quad V_DS (bench `gain`) | at least 0.15 V | 0.274 to 0.329 V | ss_cold |
-| Least switch V_DS and PMOS margin over the two-tone (bench `twotone`) | printed | 0.126 V and 55.7 mV at ss_hot, 0.133 V and 209 mV at tt | ss_hot |
+| Least switch V_DS and PMOS margin over the two-tone (bench `twotone`) | printed | 0.100 to 0.199 V and 55.7 to 386 mV | ss_cold (V_DS), ss_hot (PMOS) |
 | Saturation margin of load PMOS and OTA (bench `op`) | at least 50 mV | 61.7 to 130.8 mV | ss_cold |
 | X-node imbalance after a kick, LO stopped (bench `kick`) | at most 1 mV | 0.77 uV | ss_hot |
 | Mismatch, 10 samples at tt (`op`, `stb`, `kick`) | IF common mode within 25 mV, margins as above | 0.702 to 0.706 V, 107.9 mV, 79.9 deg, 0.41 uV | |

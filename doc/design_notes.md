@@ -53,6 +53,15 @@ ideal ripple-free gate drive (a sweep copy with behavioural sources only) the an
 the PDHC sources on a capacitor-coupled common node cost 0.6 dB of gain and cancelled less, and
 the sources tied to the X common mode through rppd left the pair no V_DS.
 
+**Whole mixer with and without the PDHC.** `make twotone-compare` runs the two-tone at tt on the
+schematic core, once as built and once with the PDHC gates held at VBA. With the final sizes
+the output IP3 is 6.77 dBV with the PDHC against 6.52 dBV without, and the IIP3 3.87 against
+3.81 dBm. On the earlier sizes (gm 60 um, R_D 3.6 kohm) the two agreed within 0.02 dB.
+
+**Two-tones at every corner.** `make twotone-CORNER` with the extracted core gave +3.49 (tt),
++2.65 (ss_cold), +1.83 (ss_hot), +3.93 (ff_hot) and +4.85 dBm (ff_cold). The least switch V_DS
+is 0.100 V at ss_cold, and the least PMOS margin 55.7 mV at ss_hot.
+
 **PDHC sizes swept.** 24 um beat 12, 36, 48 and 96 um, and L = 0.13 um beat 0.2 and 0.5 um.
 Coupling capacitors of 6 to 15 um turned the PDHC's IM3 further from cancelling, and 21 to 30 um
 settle too slowly for the bench. A wider gm (70 to 100 um) made the PDHC worse and raised the
