@@ -17,3 +17,13 @@ def noise_cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("noise")
     make_cases.noise_cases(folder)
     return folder
+
+
+@pytest.fixture(scope="session")
+def fit_cases(tmp_path_factory):
+    """Folder with the synthetic fit records of make_cases.py, good and damaged."""
+    import make_cases
+
+    folder = tmp_path_factory.mktemp("fit")
+    make_cases.fit_cases(folder)
+    return folder

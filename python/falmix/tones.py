@@ -34,14 +34,25 @@ def spectrum(time, value, start, length, points=1 << 18):
     return frequencies, amplitudes
 
 
+def tone_phasors(time, value, start, length, frequencies, points=1 << 18):
+    """Complex peak phasors P of the given tones, so that value ~ Re(P exp(j 2 pi f (t - start))).
+
+    Each tone must be a whole number of cycles in the window. The phase is
+    referred to the window start, not to time zero.
+    """
+    _check_coherent(frequencies, length)
+    samples = _window(time, value, start, length, points)
+    bins = np.fft.rfft(samples) * 2 / points
+    bins[0] /= 2
+    indices = np.rint(np.atleast_1d(frequencies) * length).astype(int)
+    if np.any(indices >= bins.size):
+        raise RecordError("tone above the resampled band")
+    return bins[indices]
+
+
 def tone_amplitudes(time, value, start, length, frequencies, points=1 << 18):
     """Peak amplitudes of the given tones, each a whole number of cycles in the window."""
-    _check_coherent(frequencies, length)
-    bins, amplitudes = spectrum(time, value, start, length, points)
-    indices = np.rint(np.atleast_1d(frequencies) * length).astype(int)
-    if np.any(indices >= amplitudes.size):
-        raise RecordError("tone above the resampled band")
-    return amplitudes[indices]
+    return np.abs(tone_phasors(time, value, start, length, frequencies, points))
 
 
 def clean_ratio_db(time, value, start, length, tone, low, high, points=1 << 18):

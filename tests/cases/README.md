@@ -19,3 +19,17 @@ temporary folder as they start, so none is committed: `noise_split.raw` (source 
 device with its flicker part and one load device at 500 kHz and 20 MHz, whose split gives
 F = 10), `noise_cut.raw` (the same cut short by two values) and `noise_stray.raw` (the same with a
 device that belongs to no group).
+
+The fit tests likewise call `fit_cases()` of `make_cases.py`, which writes its records into a
+temporary folder, each with a `_truncated` and a `_garbled` copy. The known answers are the constants
+at the head of that function's section (`GM`, `SWITCH`, `LOAD`, `LOOP`, `COMPRESSION`, `TRIM`).
+
+| file | contents |
+|---|---|
+| `gm_0.dat` to `gm_3.dat` | two equal tones at 500 and 900 kHz with arbitrary phases through one gm side, a1 v + a2 v^2 + a3 v^3 + a5 v^5 |
+| `switch_balanced.dat`, `switch_up.dat`, `switch_down.dat` | quad gate sweeps with balanced and unbalanced gm sides, pair offsets +2 and -1 mV, 60 mV switching width |
+| `switch_swapped_*.dat` | the same with the two offsets exchanged |
+| `load.dat` | differential sweep of the IF pins about VCM with the pin currents of a fifth-order polynomial |
+| `loop.dat` | loop gain 30/(1 + jf/400 kHz) with a second pole at 200 MHz, as real and imaginary columns |
+| `compression.dat` | single-tone gain of a1 x + a3 x^3 against the input level in 0.5 dB steps |
+| `trim.dat` | IM2 phasor affine in the trim code at five codes, with its null at code 13.4 |
