@@ -128,3 +128,23 @@ twotone-nopdhc: all build/nopdhc/core.spice build/nopdhc/falmix.toml
 # Compare by output IP3, which ranks IM3 at equal IF output
 twotone-compare: twotone-pdhc-schematic twotone-nopdhc
 	python3 benches/blocks/twotone_oip3.py build/signoff/twotone-pdhc-schematic build/signoff/twotone-nopdhc
+
+# Behavioural model, compiled for ngspice
+.PHONY: model model-check
+all: build/model/falmix.osdi
+model: build/model/falmix.osdi
+
+build/model/falmix.osdi: model/falmix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+build/model/.spiceinit:
+	@mkdir -p build/model
+	echo 'set num_threads=1' > $@
+
+# Smoke run of the model in the whole-mixer drive, then its checks against closed forms
+model-check: build/model/falmix.osdi build/model/.spiceinit
+	cp benches/blocks/model_check.sp build/model/
+	cd build/model && ngspice -b model_check.sp > model_check.log 2>&1
+	grep -E '^ifcm_mean_v' build/model/model_check.log
+	python3 benches/blocks/model_check.py
