@@ -148,3 +148,8 @@ model-check: build/model/falmix.osdi build/model/.spiceinit
 	cd build/model && ngspice -b model_check.sp > model_check.log 2>&1
 	grep -E '^ifcm_mean_v' build/model/model_check.log
 	python3 benches/blocks/model_check.py
+
+# Recorded long run: every trim code by a model run on the 10 mismatch samples, against the search
+.PHONY: trim-sweep
+trim-sweep: all
+	FALMIX_TRIM_SWEEP=1 signoff sim signoff/falmix.toml trim --corner tt --samples 10 --out build/signoff/trim-sweep

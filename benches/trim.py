@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""falmix trim search on one mismatch sample: fit, model IM2 at three codes, confirm the best."""
+
+import json
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from falmix import model  # noqa: E402
+from falmix.blockruns import Workspace  # noqa: E402
+from falmix.trim import best_code, fit_affine, neighbours, pick_least  # noqa: E402
+
+SEARCH_CODES = (7, 15, 23)
+FIT_LEVELS_DBM = (-26, -16)
+
+workspace = Workspace()
+vcm = model.corner_values()["vcm"]
+
+# Fit this sample at the balanced code
+parameters, _, shares, _ = model.fit_corner(workspace, levels=FIT_LEVELS_DBM, held=False)
+
+
+def at_code(code):
+    return model.twotone(workspace, f"code{code}", dict(parameters, share=shares[code]), vcm)
+
+
+# Model IM2 at three codes, then the least of the affine fit over all 32
+runs = {code: at_code(code) for code in SEARCH_CODES}
+alpha, beta, residual = fit_affine(list(runs), [runs[code]["im2_phasor"] for code in runs])
+print(f"affine residual {residual:.3g}")
+predicted = best_code(alpha, beta)
+
+# Confirm the predicted code and its neighbours by model runs
+for code in neighbours(predicted):
+    if code not in runs:
+        runs[code] = at_code(code)
+chosen = pick_least({code: abs(runs[code]["im2_phasor"]) for code in neighbours(predicted)})
+
+# Recorded sweep (make trim-sweep): every code by a model run, against the search
+if os.environ.get("FALMIX_TRIM_SWEEP"):
+    for code in range(32):
+        if code not in runs:
+            runs[code] = at_code(code)
+    swept = pick_least({code: abs(runs[code]["im2_phasor"]) for code in range(32)})
+    print(f"sweep_code = {swept}")
+    print(f"sweep_iip2_dbm = {runs[swept]['iip2']:.2f}")
+
+print(f"predicted_code = {predicted}")
+print(f"trim_code = {chosen}")
+print(f"iip2_dbm = {runs[chosen]['iip2']:.2f}")
+print(f"iip2_untrimmed_dbm = {runs[model.BALANCED_CODE]['iip2']:.2f}")
+
+record = dict(parameters=parameters, shares=shares, predicted=predicted, chosen=chosen,
+              alpha=[alpha.real, alpha.imag], beta=[beta.real, beta.imag],
+              iip2={code: runs[code]["iip2"] for code in sorted(runs)})
+(workspace.folder / "trim.json").write_text(json.dumps(record, indent=1, default=float))
