@@ -148,3 +148,9 @@ model-check: build/model/falmix.osdi build/model/.spiceinit
 	cd build/model && ngspice -b model_check.sp > model_check.log 2>&1
 	grep -E '^ifcm_mean_v' build/model/model_check.log
 	python3 benches/blocks/model_check.py
+
+# Datasheet plots from the records of the last `signoff run signoff/falmix.toml`. Only the model
+# runs here (its two-tones at tt, in build/datasheet), never a transistor bench.
+.PHONY: datasheet
+datasheet: build/model/falmix.osdi
+	python3 doc/plots.py

@@ -1,0 +1,287 @@
+# falmix datasheet
+
+falmix is a double-balanced Gilbert-cell downconversion mixer for the receive path of a low-IF
+radio on IHP SG13G2. It converts an RF input near 2 GHz to a 500 kHz IF from a 1.2 V supply, and
+its main figure is an IIP3 of at least -3 dBm. Every device is an sg13_lv MOS transistor, an rsil
+or rppd resistor or a cap_cmim capacitor. There is no inductor.
+
+## Design
+
+The RF input is AC coupled and terminated by 100 ohm of rppd (rfin). A pseudo-differential NMOS
+pair without a tail (gm, 54/0.2 um, 1.5 mA a side) turns it into current at the X nodes, where a
+switching quad of four NMOS switches (30/0.13 um) commutates it onto the IF pins. A CML buffer
+(lobuf) drives the quad gates with 0.54 to 0.62 V peak differential. Each IF pin is loaded by an
+rsil resistor R_L of 750 ohm to VDD and by a PMOS current source with rppd source degeneration,
+and R_D, an rppd resistor of about 4.2 kohm, lies across the pins. A common-mode loop (cmfb) sets
+the PMOS gates at VCTRL so that the pins sit at VCM. A bias block derives every bias from IREF.
+
+The transconductor carries post-distortion harmonic cancellation (PDHC). A cross-coupled pair
+(M1a on XP, M2a on XN, 24/0.13 um) sits at the drains of the gm pair. Each gate is AC coupled from
+the opposite X node and biased at VBA, a diode-connected replica fed from IREF, so the pair runs
+in weak inversion at about 13 uA mean with the LO running. Driven from the opposite side, its
+third-order current opposes that of the gm pair. Because the running LO lifts the X nodes, the
+gates take their DC level from VBA and not from the X nodes. The results give what the PDHC pair
+gains, and at small signal its cancellation of the third-order term is still incomplete.
+
+The drawn unit is the core (gm, PDHC pair, quad and load), laid out with a common-centroid quad
+and measuring 216.8 x 201.5 um. The RF termination, LO buffer, common-mode loop and bias stay as
+schematics.
+
+![Drawn core](core.png)
+
+*Figure 1. The drawn core, made by `make doc/core.png` from the Magic layout.*
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, and ground |
+| RFP, RFN | input | RF input, 100 ohm differential, AC coupled inside |
+| LOP, LON | input | LO input, 0 V mean sinusoid, 100 ohm differential, AC coupled inside |
+| IFP, IFN | output | IF output at 0.7 V common mode |
+| IREF | input | reference current of 20 uA, fed from VDD into the pin |
+| VCM | input | common-mode reference of 0.7 V, loaded by at most 10 uA |
+| TRIM4..TRIM0 | input | load-balance trim code 0 to 31 as static CMOS levels, TRIM4 the MSB |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | -40 to 85 C |
+| LO | sinusoid at 1.9995 GHz for the 500 kHz IF, 0 dBm available from a 100 ohm differential source |
+| RF source | 100 ohm differential, and the input power is the power available from it |
+| IF load | the next stage's input, 1 pF from each pin to ground and 20 kohm across the pins |
+| IREF | 20 uA |
+| VCM | 0.7 V |
+| trim code | 15 balances the load (TRIM4 low, TRIM3..TRIM0 high) |
+| trim step | LSB 0.199% of the IFP side's PMOS transconductance, range +3.05% and -3.19% about code 15 (block bench `benches/blocks/ifload_trim.sp`, schematic, tt) |
+
+Hold the trim pins at VDD or VSS. They drive static inverters inside the load and draw no DC
+current. You set the code once, after the trim search below, and leave it.
+
+## Results
+
+Each figure says whether it comes from the model, the schematic or the extracted core, and names
+the run that made it. "Extracted" means the drawn core (Magic extraction with capacitance, fingers
+merged) inside the schematics of the other blocks. Corners are tt (1.2 V, 27 C), ss_cold and
+ss_hot (1.08 V, -40 and 85 C, wcs resistors and capacitors) and ff_hot and ff_cold (1.32 V, 85
+and -40 C, bcs resistors and capacitors). Unless another command is named, the run is
+`signoff run signoff/falmix.toml`.
+
+| figure | limit | result | source | run (bench, corners) |
+|---|---|---|---|---|
+| Conversion gain, 50 MHz IF | at least 6 dB | 7.39 dB (ff_hot) to 9.69 dB (ss_cold), 9.00 dB at tt | extracted | `gain`, five corners |
+| Conversion gain at ff_hot and 1.08 V | at least 6 dB | 6.84 dB | extracted | `gain`, ff_hot at 1.08 V |
+| Conversion gain, 500 kHz IF | reported | 9.31 dB | extracted | `tone`, tt |
+| 500 kHz IF tone over every other component from 50 kHz to 5 MHz | at least 40 dB | 64.8 dB | extracted | `tone`, tt |
+| 50 MHz IF tone over every other IF component | at least 40 dB | 75.1 dB (ss_cold) to 92.7 dB | extracted | `gain`, five corners |
+| IF common mode, LO running | 0.65 to 0.75 V | 0.702 to 0.706 V | extracted | `cm`, five corners |
+| IF common mode 1.5 us after power-up | 0.65 to 0.75 V | 0.702 to 0.706 V | extracted | `startup`, five corners |
+| CMFB phase margin | at least 55 deg | 80.1 deg (ss_cold) to 81.7 deg | extracted | `stb`, five corners |
+| CMFB unity-gain frequency | at least 5 MHz | 12.9 MHz (ff_hot) to 16.6 MHz | extracted | `stb`, five corners |
+| Power from VDD | at most 10 mW | 6.67 mW | extracted | `gain`, tt |
+| IIP3, transistor two-tone | at least -3 dBm | +3.49 dBm at tt, +1.83 dBm at ss_hot | extracted | `twotone`, tt and ss_hot |
+| IIP3, transistor two-tone, other corners | at least -3 dBm | +2.65 dBm (ss_cold), +3.93 dBm (ff_hot), +4.85 dBm (ff_cold) | extracted | `make twotone-CORNER`, bench `twotone` |
+| IIP2, transistor two-tone at code 15, no mismatch | reported | 61.65 dBm | extracted | `twotone`, tt |
+| IIP3 of the RF path with the PDHC coupled over the PDHC held, -20 dBm tones | reported | +0.20 to +0.54 dB | schematic | `make rfpath-pdhc`, five corners |
+| The same with -26 dBm tones | reported | -1.24 dB (ss_cold) to +0.43 dB | schematic | `make rfpath-pdhc`, five corners |
+| Output IP3 of the whole mixer with the PDHC coupled over the PDHC held | reported | +0.25 dB (6.77 against 6.52 dBV) | schematic | `make twotone-compare`, tt |
+| DSB noise figure at 500 kHz, estimate | at most 14 dB (stretch) | 13.1 dB (ff_cold) to 18.4 dB (ss_hot), 16.3 dB at tt, missed | extracted | `noise`, five corners |
+| Mismatch, 10 fixed-seed samples | IF common mode within 25 mV of 0.7 V, margins at least 50 mV, phase margin at least 60 deg, kick residual at most 1 mV | 0.702 to 0.706 V, saturation margin at least 107.9 mV, phase margin at least 79.9 deg, X-node kick residual at most 0.41 uV | extracted | `op`, `stb` and `kick`, tt samples 1 to 10 |
+| IIP3 (model) | at least -3 dBm | see sign-off report | model | `model`, five corners |
+| IIP2 after trim (model), worst sample | at least 55 dBm | see sign-off report | model | `trim`, tt samples 1 to 10 |
+| IIP2 before trim (model), code 15 | reported | see sign-off report | model | `trim`, tt samples 1 to 10 |
+| Input 1 dB compression (model) | at least -12 dBm (stretch) | see sign-off report | model | `model`, five corners |
+| Model gain against the transistors | at most 1 dB | see sign-off report | model | `model`, five corners |
+| PDHC share of the model IIP3 | reported | see sign-off report | model | `model`, five corners |
+
+The noise figure misses its stretch limit. The load PMOS flicker noise and R_D dominate the
+estimate.
+
+### How the figures are measured
+
+Every tone is taken from a coherent window of a transient record, in which each tone is a whole
+number of cycles.
+
+- **Conversion gain** is the IF differential amplitude over the RF differential amplitude, both at
+  the pins. `gain` drives -30 dBm at 2.05 GHz against the LO at 2.0 GHz and reads a 200 ns window
+  of the 50 MHz IF. `tone` drives -30 dBm at 2.0000 GHz against 1.9995 GHz and reads a 4 us window.
+- **IIP3** comes from two tones of -20 dBm each at 2.0000 and 2.0004 GHz against the LO at
+  1.9995 GHz, read over 10 us. The IF tones fall at 500 and 900 kHz, the IM3 products at 100 kHz
+  and 1.3 MHz and the IM2 product at 400 kHz. The input power of each tone is the power available
+  from the 100 ohm source, taken from the source EMF in the record. Each product is referred to
+  the input through the mean gain of the two tones, and the worse of the two intercepts is reported.
+- **IIP2** comes from the same two-tone, from the product at f2 - f1.
+- **Input 1 dB compression** comes from a one-tone model sweep at 2.05 GHz from -30 to +4 dBm in
+  2 dB steps, and is the input power at which the gain has fallen 1 dB from its small-signal value.
+- **Model gain against the transistors** is the difference between the model gain at -30 dBm and
+  the transistor gain of the same block netlist at the same corner, both at 50 MHz IF.
+- **PDHC share** is the model IIP3 with the transconductance fitted with the PDHC coupled, less the
+  model IIP3 with the fit made with the PDHC gates held at VBA, scaled to the same a1.
+- **Noise figure** is an estimate from .noise with the quad frozen in one LO state, because ngspice
+  has no periodic noise analysis. Sources ahead of the quad are taken at 20 MHz, where their noise
+  is white, sources behind it at 500 kHz, and the result is scaled by pi^2/8 for the switching.
+- **Power** is the mean supply current times VDD over the gain window, with the IREF branch
+  included.
+- **CMFB phase margin** is taken with the loop broken at VCTRL by double injection, with the LO
+  stopped in each static state of the quad, and the worse state is reported.
+
+### Plots
+
+`make datasheet` draws the plots below from the records that the last
+`signoff run signoff/falmix.toml` left in `build/signoff/falmix/`. It runs no transistor bench.
+It refuses to draw anything while a record is missing, and names the record.
+
+![IF spectrum](if_spectrum.png)
+
+*Figure 2. IF spectrum at tt with RF -30 dBm at 2.0000 GHz and LO 1.9995 GHz, extracted core,
+from bench `tone` of `signoff run signoff/falmix.toml`. The 4 us window gives bins of 250 kHz.*
+
+![Two-tone](twotone.png)
+
+*Figure 3. Two-tone output and IM3 against input power per tone at tt. The lines are model
+two-tones from -30 to -10 dBm with the parameters that bench `model` fitted at tt. The squares are
+the transistor two-tone at -20 dBm (extracted core, bench `twotone` of
+`signoff run signoff/falmix.toml`). The grey lines extend the 1:1 and 3:1 slopes to each
+intercept.*
+
+![Gain at the corners](gain_corners.png)
+
+*Figure 4. Conversion gain at the five corners. The first bar is the extracted core in bench
+`gain`, the second the transistor gain that bench `model` measures beside its fit, and the third
+the model at -30 dBm, all from `signoff run signoff/falmix.toml`. The dashed line is the
+specification's 6 dB.*
+
+![Trim](trim_im2.png)
+
+*Figure 5. Model IM2 at f2 - f1 against trim code for the 10 mismatch samples at tt (bench `trim`
+of `signoff run signoff/falmix.toml`), relative to the wanted tone at -20 dBm a tone. Each line is
+the magnitude of the affine fit of one sample, shifted onto that sample's model runs, the dots are
+the model runs and the rings the chosen codes. The dashed line is IIP2 of 55 dBm.*
+
+## Changes from the published design
+
+PDHC was published for a 2 GHz Gilbert-cell mixer with a 500 kHz IF in 0.13 um CMOS at 1.2 V
+(*Design of CMOS Active Downconversion Mixers for Gigahertz Multi-Band and Multiple-Standard
+Operation*, sections 3.3.2, 3.6.1 and 4.3). falmix keeps its frequencies, supply, IF common mode
+and the cross-coupled weak-inversion PDHC pair. The rest changed as the table shows, for the
+reasons below.
+
+| | published first topology (thesis, sections 4.3.1.1, 4.3.2.1 and 4.4.1) | falmix |
+|---|---|---|
+| process and devices | 0.13 um bulk CMOS, nfet and pfet with V_t,sat of 340 mV, RP poly resistors, MIM capacitors, spiral inductor | SG13G2 sg13_lv MOS with V_th near 0.5 V at 0.13 um, rsil, rppd, cap_cmim, no inductor |
+| LO | 2.5 dBm | 0 dBm |
+| load | R_L of 205 ohm with PMOS load devices and a CMFB loop | rsil R_L of 750 ohm, degenerated PMOS 1260/0.3 um, R_D of 4.2 kohm across the pins, fast CMFB |
+| LC tank on the switching pairs | 12 nH | none |
+| dynamic current injection | yes | none |
+| IIP2 | 55.5 dBm untrimmed, with 5 mV of switch V_T offset and 0.5% of R_L mismatch | after the 5-bit load-balance trim, see the results (model) |
+| conversion gain | 10.2 dB, 9.3 to 14.9 dB over its corners | 7.39 to 9.69 dB (extracted) |
+| IIP3 | 10.9 dBm with 1 MHz tone spacing, 4.4 to 11.7 dBm over its corners | +1.83 to +4.85 dBm (extracted, transistor two-tones) |
+| DSB noise figure at 500 kHz | 12 dB | 13.1 to 18.4 dB (extracted, estimate) |
+| power | 5.3 mW | 6.67 mW |
+
+The published figures are simulations of the post-layout circuit at 1.2 V from -55 to 125 C
+(thesis, section 4.3.2.1, Tables 4.12 and 4.13). falmix is held to 1.08 to 1.32 V and -40 to
+85 C instead.
+
+**Devices.** The specification allows only sg13_lv MOS, rsil, rppd and cap_cmim. The termination,
+the PDHC gate bias, R_D, the trim branches and the common-mode dividers are rppd (260 ohm/sq,
+170 ppm/K), the IF loads are rsil, and every coupling and compensation capacitor is cap_cmim.
+
+**Headroom at the SG13G2 threshold.** The sg13_lv_nmos threshold is near 0.5 V at 0.13 um, against
+340 mV in the published kit. Everything under the IF pins hangs from the 0.7 V common mode: the IF
+swing, the on switch's V_DS at the LO peak, the rise of V_X to that peak and the V_DSsat of gm. The
+gm pair therefore runs at 1.5 mA a side (gm/ID 8.6) instead of 2 mA, and the quad gate bias VQG was
+lowered by 41 mV, which puts V_X at 0.30 to 0.34 V mean. The least switch V_DS over the -20 dBm
+two-tone is 0.100 V (ss_cold, extracted).
+
+**rsil loads.** R_L is rsil, whose value moves -21% at -40 C and +18% at 85 C and spans 6.02 to
+7.98 ohm/sq over the kit's corners. Its DC current at 0.7 V therefore spans 0.57 (ss_hot) to 1.82
+(ff_cold) of its typical value, and the PMOS sources carry 19 to 75% of a side's current, so they
+never turn off. At ss_hot R_L is 1.35 times typical, which raises the gain and the IF swing there.
+
+**No LC tank.** The published design resonated the switch-pair parasitics at the LO frequency with
+a 12 nH spiral to improve IIP2 (thesis, section 3.6.1). The specification's devices include no
+inductor, and the thesis notes that the tank limits the IIP2 improvement to a narrow band
+(section 4.6). falmix trims the balance of its load instead.
+
+**No dynamic current injection.** Dynamic current injection steers part of the gm current past the
+switches while they commutate. In the published design it lowered the noise figure from 14.4 to
+12 dB and raised IIP3 from 7.6 to 10.9 dBm (thesis, section 4.3.1.1, Table 4.6). In a 0.18 um
+PMOS-load mixer it raised IIP3 from 11.9 to 22.3 dBm while the gain fell from 8.3 to 5.7 dB
+(*Design of Active CMOS Gilbert Mixer with High IIP3 and Low Noise Figure for UHF Applications*,
+sections 2.2 and 4.2, Table 1). The specification excludes it, and falmix does without both
+gains.
+
+**Common-mode loop.** The published design closes a CMFB loop on its PMOS load devices (thesis,
+section 3.6.1). In falmix the loop is fast, with a unity-gain frequency of at least 5 MHz at every
+corner, so the common-mode IM2 current at 400 kHz flows in the PMOS sources and not in R_L. The
+sensed level and VCM are both shifted down to about 0.46 V by matched rppd dividers, so the OTA's
+NMOS input pair keeps its tail in saturation while VCTRL reaches the 0.44 V that the PMOS needs at
+ss_hot. Capacitors across the upper legs of the sense divider keep its pole away from the loop.
+Because the IM2 current flows in the PMOS sources, the balance trim sits on their source
+degeneration.
+
+**Gain against headroom.** The first cut had no R_D and gave 11.9 dB of gain, and its transistor
+two-tone at ss_hot gave -4.86 dBm, because two -20 dBm tones swung each IF pin by 0.18 V, more
+than either side of the pins had room for. R_D across the IF pins lowers the differential gain
+without carrying common-mode current, so the common-mode loop, the PMOS share and the trim are
+unchanged while the swing on both sides falls. With R_D of 4.2 kohm the extracted gain is 7.39 to
+9.69 dB and the transistor IIP3 is +1.83 dBm at ss_hot. R_D is chosen from ff_hot, where the gain
+is lowest, and ss_hot, where the swing is largest, together.
+
+## Model
+
+The model (`model/falmix.va`, compiled with OpenVAF) is used for the records too long for the
+transistors: IIP3 at every corner, P1dB and the trim search. Write v = (V(RFP) - V(RFN))/2 for the
+RF voltage on one side and v_LO = V(LOP) - V(LON). Then
+
+```
+i+ = a1 v + a2 v^2 + a3 v^3 + a5 v^5,    i- = the same at -v
+s+ = tanh((g_LO v_LO - V_os+) / V_sw),   s- = tanh((g_LO v_LO - V_os-) / V_sw)
+I(IFP) = i+ (1 + s+)/2 + i- (1 - s-)/2
+I(IFN) = i+ (1 - s+)/2 + i- (1 + s-)/2
+I_L(u) = b1 u + b2 u^2 + b3 u^3 + b4 u^4 + b5 u^5   for each pin, u = V(pin) - VCM
+e = (V(IFP) + V(IFN))/2 - VCM
+y + (1 / (2 pi f_p)) dy/dt = 2 b1 T0 e
+I(IFP) += share(code) y,   I(IFN) += (1 - share(code)) y
+```
+
+Both sides share one polynomial, each driven by its own half of the RF voltage, and each
+switching pair has its own offset V_os, with a common tanh width V_sw. Each pin is loaded by I_L, which continues along its slope beyond
+the fitted range V_low to V_high, by C_L to ground and by R_D across the pins. The common-mode
+loop is one pole with DC gain T0, and its correction current y is split between the pins by the
+IFP side's share of the PMOS transconductance at the trim code. The RF and LO inputs are
+terminated by r_rf and r_lo.
+
+Every parameter is fitted from block runs at the same corner and mismatch sample, in the decks
+`benches/fit/*.sp` that `python/falmix/model.py` drives.
+
+| parameter | fitted from | deck |
+|---|---|---|
+| VCTRL for the other runs | operating point with the loop closed | `op.sp` |
+| V_os+, V_os-, V_sw | quad currents against a DC gate voltage, with each gm side raised in turn | `quad.sp` |
+| T0, f_p, C_L | loop gain broken at VCTRL with the quad held in one state, and the pin impedance | `loop.sp` |
+| share(code) | the IFP side's share of the PMOS transconductance at every code | `shares.sp` |
+| b1 to b5, V_low, V_high, R_D | IF pin currents against differential and common-mode pin voltage with the LO running | `ifsweep.sp` |
+| a1, a2, a3, a5, g_LO, r_rf, r_lo | two RF tones at 2.05 and 2.06 GHz against 2.0 GHz at three levels, IF pins and VCTRL held, with the PDHC coupled and again held | `rftones.sp` |
+| transistor gain for the comparison | the whole mixer at 50 MHz IF | `gain.sp` |
+
+## Trim
+
+The trim balances the load for IIP2. It shunts the IFP side's PMOS source degeneration with five
+binary-weighted rppd branches, each switched by a PMOS, and raising the code raises the IFP side's
+share of the loop's correction current. The IFN side has the same network held at code 15.
+
+The code is found on the model. In the sign-off, bench `trim` searches it for each of the 10
+fixed-seed mismatch samples at tt. It fits the sample's model at code 15, runs model
+two-tones at codes 7, 15 and 23, and fits the complex IM2 phasor at f2 - f1 as
+IM2(code) = alpha + beta code. The code of least |alpha + beta code| over 0 to 31 is then run on
+the model together with its neighbours, and the one with the least IM2 is kept. A sample whose
+code ends at 0 or 31 has run out of range.
+
+## Logic
+
+The IP has no logic. The trim pins drive static inverters inside the load, so the OpenROAD flow
+and the logic fault of the specification do not apply.
