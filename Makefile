@@ -153,3 +153,9 @@ model-check: build/model/falmix.osdi build/model/.spiceinit
 .PHONY: trim-sweep
 trim-sweep: all
 	FALMIX_TRIM_SWEEP=1 signoff sim signoff/falmix.toml trim --corner tt --samples 10 --out build/signoff/trim-sweep
+
+# Datasheet plots from the records of the last `signoff run signoff/falmix.toml`. Only the model
+# runs here (its two-tones at tt, in build/datasheet), never a transistor bench.
+.PHONY: datasheet
+datasheet: build/model/falmix.osdi
+	python3 doc/plots.py
