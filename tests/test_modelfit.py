@@ -5,7 +5,7 @@ import pytest
 
 from falmix import modelfit
 from falmix.fit import switching_fundamental
-from falmix.netlists import hold_pdhc
+from falmix.netlists import hold_pdhc, split_top
 from falmix.records import RecordError
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
@@ -104,3 +104,44 @@ def test_shares_with_a_missing_code_are_refused():
 def test_garbled_share_line_is_refused():
     with pytest.raises((RecordError, ValueError)):
         modelfit.shares(share_lines(range(32)) + "\nshare_code 7 -0.01x -0.01")
+
+
+@pytest.mark.parametrize("vos_p, vos_n", [(1.5e-3, -0.5e-3), (-0.5e-3, 1.5e-3)])
+def test_pair_offsets_reproduce_the_leakage(vos_p, vos_n):
+    # Leakage of a common-mode current through tanh pairs with known offsets, in both orders
+    theta = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    gate = LO_GATE * np.cos(theta)
+    leak = np.mean(np.tanh((gate - vos_p) / VSW) - np.tanh((gate - vos_n) / VSW)) / 2
+    fitted_p, fitted_n = modelfit.pair_offsets((vos_p + vos_n) / 2, complex(leak), LO_GATE, VSW)
+    assert fitted_p - fitted_n == pytest.approx(vos_p - vos_n, rel=0.02)
+    assert (fitted_p + fitted_n) / 2 == pytest.approx((vos_p + vos_n) / 2, abs=1e-9)
+
+
+def test_leakage_is_weighted_by_the_common_mode_current():
+    runs = [dict(im2_sum=1e-6 + 0j, im2_diff=4e-9 + 0j), dict(im2_sum=1e-5 + 0j, im2_diff=1e-8 + 0j)]
+    assert modelfit.leakage(runs).real == pytest.approx((4e-15 + 1e-13) / (1e-12 + 1e-10), rel=1e-9)
+    with pytest.raises(RecordError, match="no common-mode"):
+        modelfit.leakage([dict(im2_sum=0j, im2_diff=1e-9 + 0j)])
+
+
+TOP = """.subckt falmix VDD VSS RFP RFN LOP LON IFP IFN IREF VCM T4 T3 T2 T1 T0
+xrfin RFP RFN GP GN VB VSS rfin
+xcore VDD VSS GP GN VBA LOQP LOQN IFP IFN VCTRL T4 T3 T2 T1 T0 core
+xlobuf VDD VSS LOP LON LOQP LOQN VLB VQG NBLO lobuf
+xcmfb VDD VSS IFP IFN VCM VCTRL NBOTA cmfb
+xbias VDD VSS IREF VB VQG VLB VBA NBLO NBOTA bias
+.ends falmix
+"""
+
+
+def test_split_top_opens_the_loop_and_the_lo_path_only():
+    lines = split_top(TOP).splitlines()[1:]
+    assert [line.split()[0] for line in lines] == ["xrfin", "xcore", "xlobuf", "xcmfb", "xbias"]
+    assert lines[1] == "xcore VDD 0 GP GN VBA LOQP LOQN IFP IFN VCTRL T4 T3 T2 T1 T0 core"
+    assert lines[2] == "xlobuf VDD 0 LOP LON LOBP LOBN VLB VQG NBLO lobuf"
+    assert lines[3] == "xcmfb VDD 0 IFP IFN VCM VCTRLA NBOTA cmfb"
+
+
+def test_split_top_refuses_a_top_without_the_loop():
+    with pytest.raises(ValueError, match="xcmfb"):
+        split_top(TOP.replace("xcmfb", "xother"))

@@ -10,13 +10,9 @@ VTRIM2 TRIM2 0 {vdd * floor(code / 4 - floor(code / 8) * 2)}
 VTRIM1 TRIM1 0 {vdd * floor(code / 2 - floor(code / 4) * 2)}
 VTRIM0 TRIM0 0 {vdd * (code - floor(code / 2) * 2)}
 
-* Blocks in the order of the falmix top, so that a mismatch sample draws the same devices in
-* every run; the OTA output (VCTRLA) and the LO buffer outputs (LOBP, LOBN) are split from the core
-xrfin RFP RFN GP GN VB 0 rfin
-xcore VDD 0 GP GN VBA LOQP LOQN IFP IFN VCTRL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 core
-xlobuf VDD 0 LOP LON LOBP LOBN VLB VQG NBLO lobuf
-xcmfb VDD 0 IFP IFN VCM VCTRLA NBOTA cmfb
-xbias VDD 0 IREF VB VQG VLB VBA NBLO NBOTA bias
+* The falmix top follows in top.spice, flattened, with the OTA output (VCTRLA) and the LO buffer
+* outputs (LOBP, LOBN) split from the core. Every run has the same instances in the same order, so
+* a mismatch sample draws the same devices in each.
 
 * RF source, up to two tones behind 100 ohm differential
 .param rf1_amp={sqrt(8*100*1e-3*pow(10, rf1_dbm/10))}

@@ -5,8 +5,8 @@ falmix fit: switching pairs against a DC gate voltage
 
 * Hold VCTRL and the IF pins, drive the quad gates about VQG
 VHOLD VCTRL 0 {vctrl}
-VHP IFP 0 {vcm}
-VHN IFN 0 {vcm}
+VHP IFP 0 {if_cm}
+VHN IFN 0 {if_cm}
 VGATE GATE 0 0
 VOFF GOFF 0 0
 BLOQP LOQP 0 V=v(VQG) + v(GATE)/2 - v(GOFF)

@@ -7,8 +7,8 @@ falmix fit: share of the load PMOS transconductance on the IFP side at every tri
 VHOLD VCTRL 0 {vctrl}
 VLOBP LOBP LOQP 0
 VLOBN LOBN LOQN 0
-VHP IFP 0 {vcm}
-VHN IFN 0 {vcm}
+VHP IFP 0 {if_cm}
+VHN IFN 0 {if_cm}
 
 .control
 let vlow = vctrl - 2.5m

@@ -1,7 +1,7 @@
-falmix model: two-tone at 2.0000 and 2.0004 GHz, LO 1.9995 GHz
+falmix model: two-tone, frequencies and window from the setup
 
 .include setup.spice
-.param rf1_hz=2.0e9 rf2_on=1 rf2_hz=2.0004e9 lo_hz=1.9995e9
+.param rf2_on=1
 .include fixture.spice
 
 * Tight Newton tolerance with the step set by the maximum alone: at reltol=1e-4 the product
@@ -9,8 +9,8 @@ falmix model: two-tone at 2.0000 and 2.0004 GHz, LO 1.9995 GHz
 .options method=gear reltol=1e-6 trtol=1e4
 .save v(IFP) v(IFN) v(RFSP) v(RFSN)
 
-* Settle 0.5 us, then a 10 us window (bins of 100 kHz)
-.tran 10p 10.6u 0.5u 15p
+* Settle, then the coherent window
+.tran 10p {stop} {save_from} 15p
 
 .control
 set wr_singlescale

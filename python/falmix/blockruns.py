@@ -6,6 +6,8 @@ import re
 import shutil
 import subprocess
 
+from .netlists import split_top
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 FIT_DECKS = ROOT / "benches" / "fit"
 MODEL_DECKS = ROOT / "benches" / "model"
@@ -31,6 +33,8 @@ class Workspace:
                     raise RunError(f"{path}: missing")
         self.folder.mkdir(parents=True, exist_ok=True)
         self._write_spiceinit()
+        if not model_only:
+            (self.folder / "top.spice").write_text(split_top((ROOT / "spice" / "falmix.spice").read_text()))
 
     def _write_spiceinit(self):
         kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -47,7 +51,7 @@ class Workspace:
         setup = [f"* setup of {tag}"]
         if decks == FIT_DECKS:
             setup += [f".include {self.header}", f".include {netlist or self.netlist}",
-                      f".include {FIT_DECKS / 'blocks.spice'}"]
+                      f".include {FIT_DECKS / 'blocks.spice'}", f".include {self.folder / 'top.spice'}"]
         if card:
             setup.append(card)
         for name, value in params.items():

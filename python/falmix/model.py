@@ -16,10 +16,11 @@ BALANCED_CODE = 15
 FIT_LEVELS_DBM = (-30, -20, -14)
 LO_EMF = open_peak_for_dbm(0.0)
 
-# Model two-tone: the specification's frequencies, a 10 us window after 0.5 us
-TWOTONE_RF = (2.0e9, 2.0004e9)
-TWOTONE_LO = 1.9995e9
-TWOTONE_START, TWOTONE_LENGTH = 0.55e-6, 10e-6
+# Model two-tone: the specification's frequencies, a 10 us window after 0.55 us
+SPECIFIED = dict(rf=(2.0e9, 2.0004e9), lo=1.9995e9, start=0.55e-6, length=10e-6)
+
+# Short plan for the transistor comparison: IM2 still at 400 kHz, a 2.5 us window after 0.3 us
+SHORT = dict(rf=(2.05e9, 2.0504e9), lo=2.0e9, start=0.3e-6, length=2.5e-6)
 TWOTONE_DBM = -20
 
 # Gain runs: 2.05 GHz against 2.0 GHz, a 200 ns window after 0.3 us
@@ -46,6 +47,7 @@ def fit_corner(workspace, code=BALANCED_CODE, levels=FIT_LEVELS_DBM, held=True):
     # Operating point with the loop closed
     text = workspace.run("op.sp", "op", base)
     base["vctrl"] = echoed(text, "op_vctrl")
+    base["if_cm"] = echoed(text, "op_if_cm")
 
     # Switching pairs, loop, pin capacitance, load shares
     text = workspace.run("quad.sp", "quad", base, outputs=["quad.dat"])
@@ -72,12 +74,16 @@ def fit_corner(workspace, code=BALANCED_CODE, levels=FIT_LEVELS_DBM, held=True):
 
     coupled = tones("tones")
     gm, lo_gate = modelfit.transconductance(coupled, pairs.vsw)
+
+    # Pair offsets: mean from the DC sweeps, difference from the IM2 leakage with the LO running
+    leak = modelfit.leakage(coupled)
+    vos_p, vos_n = modelfit.pair_offsets((pairs.vos_p + pairs.vos_n) / 2, leak, lo_gate, pairs.vsw)
     parameters = dict(
         r_rf=termination(np.mean([run["rf_pin"] for run in coupled]),
                          np.mean([open_peak_for_dbm(level) for level in levels])),
         r_lo=termination(np.mean([run["lo_pin"] for run in coupled]), LO_EMF),
         lo_gain=lo_gate / np.mean([run["lo_pin"] for run in coupled]),
-        vsw=pairs.vsw, vos_p=pairs.vos_p, vos_n=pairs.vos_n,
+        vsw=pairs.vsw, vos_p=vos_p, vos_n=vos_n,
         r_d=r_d, c_l=c_l, t0=t0, fp=fp, share=shares[code], v_low=v_low, v_high=v_high,
         **gm, **load)
 
@@ -104,15 +110,23 @@ def run_model(workspace, deck, tag, parameters, outputs, values):
     workspace.run(deck, tag, values, outputs=outputs, decks=MODEL_DECKS, card=model_card(parameters))
 
 
-def twotone(workspace, tag, parameters, vcm, dbm=TWOTONE_DBM):
+def twotone(workspace, tag, parameters, vcm, dbm=TWOTONE_DBM, plan=SPECIFIED):
     """Model IIP3, IIP2 and the IM2 phasor of one two-tone run with tones of dbm each."""
+    (rf1, rf2), lo = plan["rf"], plan["lo"]
     run_model(workspace, "twotone.sp", tag, parameters, ["twotone.dat"],
-              dict(vcm=vcm, rf1_dbm=dbm, rf2_dbm=dbm))
-    time, ifd, emf = read_record(workspace.folder / f"{tag}_twotone.dat", ["time", "ifd", "emf"])
-    emf1, emf2 = tone_amplitudes(time, emf, TWOTONE_START, TWOTONE_LENGTH, list(TWOTONE_RF), points=1 << 22)
+              dict(vcm=vcm, rf1_dbm=dbm, rf2_dbm=dbm, rf1_hz=rf1, rf2_hz=rf2, lo_hz=lo,
+                   save_from=plan["start"] - 0.05e-6, stop=plan["start"] + plan["length"] + 0.05e-6))
+    return twotone_figures(workspace.folder / f"{tag}_twotone.dat", plan)
+
+
+def twotone_figures(path, plan):
+    """IIP3, IIP2 and the IM2 phasor from a record of the IF difference and the source EMF."""
+    (rf1, rf2), lo, start, length = plan["rf"], plan["lo"], plan["start"], plan["length"]
+    time, ifd, emf = read_record(path, ["time", "ifd", "emf"])
+    emf1, emf2 = tone_amplitudes(time, emf, start, length, [rf1, rf2], points=1 << 22)
     input1, input2 = available_power_dbm(emf1), available_power_dbm(emf2)
-    if1, if2 = (frequency - TWOTONE_LO for frequency in TWOTONE_RF)
-    phasors = tone_phasors(time, ifd, TWOTONE_START, TWOTONE_LENGTH,
+    if1, if2 = rf1 - lo, rf2 - lo
+    phasors = tone_phasors(time, ifd, start, length,
                            [if1, if2, 2 * if1 - if2, 2 * if2 - if1, if2 - if1], points=1 << 20)
     out1, out2, low, high, im2 = np.abs(phasors)
     return dict(iip3=iip3_dbm(input1, input2, out1, out2, low, high),

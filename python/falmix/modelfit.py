@@ -36,12 +36,13 @@ def read_tones(path):
     phasors = tone_phasors(time, diff, TONES_START, TONES_LENGTH,
                            [if1, if2, 2 * if1 - if2, 2 * if2 - if1], POINTS)
     fundamental, im3 = twotone_response(phasors)
-    im2, = np.abs(tone_phasors(time, total, TONES_START, TONES_LENGTH, [if2 - if1], POINTS))
+    im2_sum, = tone_phasors(time, total, TONES_START, TONES_LENGTH, [if2 - if1], POINTS)
+    im2_diff, = tone_phasors(time, diff, TONES_START, TONES_LENGTH, [if2 - if1], POINTS)
 
     lo_pin, = np.abs(tone_phasors(time, lo_pins, TONES_START, TONES_LENGTH, [LO], POINTS))
     lo_gate, = np.abs(tone_phasors(time, lo_gates, TONES_START, TONES_LENGTH, [LO], POINTS))
-    return dict(side=side, rf_pin=rf.mean(), fundamental=fundamental, im3=im3, im2=im2,
-                lo_pin=lo_pin, lo_gate=lo_gate)
+    return dict(side=side, rf_pin=rf.mean(), fundamental=fundamental, im3=im3, im2=abs(im2_sum),
+                im2_sum=im2_sum, im2_diff=im2_diff, lo_pin=lo_pin, lo_gate=lo_gate)
 
 
 def transconductance(runs, vsw):
@@ -55,6 +56,31 @@ def transconductance(runs, vsw):
     lo_gate = float(np.mean([run["lo_gate"] for run in runs]))
     s1 = switching_fundamental(lo_gate, vsw)
     return dict(a1=a1 / s1, a2=a2, a3=a3 / s1, a5=a5 / s1), lo_gate
+
+
+def leakage(runs):
+    """Share of the common-mode IM2 current that leaves the quad as a differential current.
+
+    Weighted by the common-mode current, so the largest tones count most. Its real part sets the
+    difference of the pair offsets, because the IF pins are held and the load takes no part.
+    """
+    sums = np.array([run["im2_sum"] for run in runs])
+    diffs = np.array([run["im2_diff"] for run in runs])
+    if not np.all(np.abs(sums) > 0):
+        raise RecordError("no common-mode IM2 current in the tone runs")
+    return complex(np.sum(diffs * np.conj(sums)) / np.sum(np.abs(sums) ** 2))
+
+
+def pair_offsets(mean_offset, leak, lo_gate, vsw):
+    """Pair offsets about the DC fit's mean offset that give the measured leakage.
+
+    The model's differential output from a common-mode current i_c a side is
+    i_c mean(s_p - s_n), so leak = mean(s_p - s_n) / 2, about -(vos_p - vos_n) mean(sech^2) / (2 vsw).
+    """
+    theta = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    slope = np.mean(1 / np.cosh(lo_gate * np.cos(theta) / vsw) ** 2)
+    difference = -2 * leak.real * vsw / slope
+    return mean_offset + difference / 2, mean_offset - difference / 2
 
 
 def read_sweep(path):

@@ -210,3 +210,55 @@ the rsil R_L are both at their lowest while gm is slow. It meets the specificati
 misses the 7 dB target, and the PDHC mean current there is 9.2 uA. The signoff corners cannot
 set the passives apart from the transistors, so the case is kept in the crossings table of the
 design review rather than as a row.
+
+## Model
+
+**Switching width fitted at 0.83 V.** The first gate sweep of the quad spanned 0.3 V either way,
+where the pairs steer only 70% of their current, so the tanh fit traded width against amplitude.
+The pairs switch softly (V_sw 0.32 V at tt, 0.36 V at ss_hot against 0.63 V of LO at the
+gates), and the sweep now spans 0.8 V either way.
+
+**Unbalancing one gm side moved both.** A 1 mA current into GP alone went through the 50 ohm
+rppd into VB, whose mirror holds its current, so VB rose and both sides carried more. The
+unbalanced sweeps now pull the same current out of GN as they push into GP.
+
+**The pins' summed current is not the quad's.** With the pins held, the PMOS sources and R_L
+return most of the quad current, so the sum read 0.06 to 0.6 mA instead of 3 mA. The quad deck
+now measures the load's current with the quad turned off and adds it back.
+
+**Model IIP2 of 121 dBm against 61.7 dBm on the transistors at tt.** DC sweeps gave the two
+pairs the same offset to a microvolt, so the model had nothing to turn the common-mode IM2
+current differential. The extracted core does it with the LO running: with the IF pins held,
+0.15 to 0.17% of the common-mode current at f2 - f1 leaves the quad as a differential current
+(`rftones`, tt), which alone puts IIP2 near 59 dBm. The pair offsets now keep their mean from
+the DC sweeps and take their difference from that leakage, which gives 58.7 dBm at tt.
+
+**Model IIP3 1.8 to 2.4 dB above the transistor two-tones.** The model gives +5.90 dBm at tt and
++3.60 dBm at ss_hot against +3.49 and +1.83 dBm (`signoff sim signoff/falmix.toml model` and
+`twotone`). Its transconductance is fitted with the IF pins held and its pin loads with the RF
+quiet, so the dependence of the conversion itself on the IF swing, through the X nodes and gm's
+V_DS, is left out. The difference is recorded beside the transistor two-tones at every
+corner.
+
+**Spurious IM3 in the model at reltol 1e-4.** The model's mixing term is a product of two node
+voltages, and at reltol 1e-4 the Newton tolerance left odd-order spurs near -73 dBc with the
+transconductance linear. The model decks run at reltol 1e-6 with trtol 1e4, so the 15 ps
+maximum step alone sets a uniform grid, and IM3 then agrees with the closed form within 0.15 dB.
+
+**PDHC share of the model IIP3 at tt: none.** Fitted at equal gain, the PDHC coupled against its
+gates held at VBA changes the model IIP3 by -0.005 dB at tt and +0.02 dB at ss_hot
+(`signoff sim signoff/falmix.toml model`). In the RF path alone (`rftones`, IF pins held) the
+coupled PDHC gives 0.1 dB more IM3 at -20 dBm. Three biases were run at tt, by the VBA diode's
+width in the bias block, which sets the PDHC current without touching the drawn core:
+
+| VBA diode | PDHC current | PDHC share at tt | gain at tt |
+|---|---|---|---|
+| 7.5 um (as built) | 12.6 uA | -0.005 dB | 9.00 dB |
+| 2.3 um | about 3 times | -0.14 dB | 9.37 dB |
+| 25 um | about a third | 0.00 dB | 8.83 dB |
+
+More current raises the gain, as the cross-coupled pair's negative conductance raises the X-node
+impedance, more than it cancels third-order current, and less current removes its effect. With
+the IF swing bounding IIP3 in this design, the PDHC cannot move the whole mixer's IIP3 by more
+than a few tenths of a dB at any of these biases. The row stays open with its best figure; a
+PDHC that acts would need larger X-node swing at its gates, which is a change of the drawn core.
