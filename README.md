@@ -16,7 +16,7 @@ for IIP2.
                                                        │     trim) ───────────┘        ▲ VCTRL
  LOP,LON ──► lobuf (AC coupled input at VLB, CML) ─────┘ (AC coupled, biased at VQG)   │
  IREF ─────► bias ──► VB, VQG, VLB, VBA, NBLO, NBOTA     cmfb (sense, level shift, 5T OTA) ◄── VCM
- TRIM4..0 ─► load (static pins, code 16 balances the load)
+ TRIM4..0 ─► load (static pins, code 15 balances the load)
 ```
 
 ## Results
@@ -65,7 +65,7 @@ The list of what is still open, with reasons, is `signoff/pending`.
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Magic, netgen, KLayout and the
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, OpenVAF, Magic, netgen, KLayout and the
 sign-off command `signoff`, which the project needs and does not contain. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed
 in `signoff/pending`.
@@ -89,8 +89,13 @@ which takes about 30 minutes on the extracted core, runs with `make twotone-CORN
 `make twotone-ss_hot`), and all five with `make twotone-all`. `make rfpath-pdhc` compares the RF
 path with and without the PDHC at every corner, `make twotone-compare` compares the whole mixer
 with and without it at tt by output IP3, and `make crossings` runs the short benches at the
-crossings of the ranges. The IP has no logic: the trim is five static pins through inverters,
-so no synthesis flow applies.
+crossings of the ranges. `make trim-sweep` runs every trim code through the model on the 10
+mismatch samples, and `make datasheet` draws the datasheet's plots from the last sign-off run
+(it needs matplotlib, which CI does not install because CI does not draw them).
+
+The IP has no logic. The trim is five static pins through inverters inside the load, and nothing
+is clocked or synthesised, so the kit's OpenROAD flow and the specification's logic fault do not
+apply.
 
 ## Layout of the repository
 
@@ -98,9 +103,10 @@ so no synthesis flow applies.
 |---|---|
 | `xschem/` | leaf schematics and symbols (rfin, gm, pdhc, quad, load, lobuf, cmfb, bias) |
 | `spice/` | hand-written levels above the leaves (`core`, `falmix`) |
-| `benches/` | ngspice testbenches of the whole mixer, their post-processing and block benches |
-| `python/falmix/` | measurement code: records, coherent tones, intercept points |
+| `benches/` | ngspice testbenches of the whole mixer, their post-processing and block benches; `benches/fit/` holds the block runs that fit the model and `benches/model/` the model's own decks, which `benches/model.py`, `benches/trim.py` and `benches/iip2check.py` drive |
+| `model/` | the Verilog-A model (`falmix.va`), compiled by OpenVAF in `make` |
+| `python/falmix/` | measurement code (records, coherent tones, intercept points), the model's fits and the trim search |
 | `tests/` | unit tests, with synthetic records in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | Magic script of the drawn core, EXTBlock fix-up, finger merging and the picture |
-| `doc/` | design review, design notes and the drawn core (`doc/core.png`, made by `make doc/core.png`) |
+| `doc/` | datasheet, design review, design notes, the drawn core (`doc/core.png`, made by `make doc/core.png`) and the datasheet's plots (`doc/plots.py`) |

@@ -262,3 +262,32 @@ impedance, more than it cancels third-order current, and less current removes it
 the IF swing bounding IIP3 in this design, the PDHC cannot move the whole mixer's IIP3 by more
 than a few tenths of a dB at any of these biases. The row stays open with its best figure; a
 PDHC that acts would need larger X-node swing at its gates, which is a change of the drawn core.
+
+**Transistor IIP2 after trim 14 dB below the model's.** On mismatch sample 3 the model's search
+chose code 18, where the model gives 74.5 dBm and the transistors 60.9 dBm, against 54.8 and
+56.6 dBm at the balanced code (`benches/iip2check.py`, tones 2.05 and 2.0504 GHz). The model
+and the transistors agree within 2 dB before trim, so the leakage and the load shares are the
+main mechanism, and the trim removes them in both. What remains on the transistors, 60 dBm or
+more, comes from a mechanism the model leaves out, and the margin to the 55 dBm row is held by
+the transistors' own figure, which `iip2check` prints on two samples in every sign-off run.
+
+## Planted faults
+
+**A second circuit fault that moves a model figure.** A fault must fail a row that the clean
+design meets, and the model follows most slips of the undrawn blocks as faithfully as the
+transistors do, so the model rows kept their margin. These slips were run on the model bench
+at one corner each (`signoff sim signoff/falmix.toml model`):
+
+| slip | corner | model IIP3 | model gain error | caught |
+|---|---|---|---|---|
+| VBA diode drawn 0.75 um wide instead of 7.5 um (PDHC current about 10 times) | ss_hot | +2.05 dBm | 0.14 dB | no |
+| VQG resistor drawn 125 um long instead of 12.5 um | ss_hot | +16.9 dBm | 0.25 dB | no |
+| VB replica drawn 2.25 um wide instead of 4.5 um | ss_hot | +5.09 dBm | 0.16 dB | no |
+| the core's VBA pin wired to VB in the top | ss_hot | +1.80 dBm | 0.15 dB | no |
+| sense divider's lower leg drawn 1470 um long instead of 735 um | ss_cold | +2.08 dBm | 0.18 dB | no |
+| trim bus wired in reverse bit order in the top | tt, 10 samples | | | IIP2 after trim 45.8 to 59.2 dBm, 5 samples under 55 dBm |
+
+The last is the planted fault (`tests/faults/trim_bits_reversed.patch`, caught by `iip2`). The
+VQG slip raised the model's IIP3 to +16.9 dBm, and no transistor two-tone was run to compare.
+With the X nodes lifted, the fits most likely miss the switches' entry into triode under the IF
+swing, which the held IF pins of the tone runs never reach.
