@@ -24,8 +24,9 @@ for IIP2.
 The figures below come from `signoff sim signoff/falmix.toml BENCH --corner CORNER` at the five
 corners of the specification (tt; ss_cold and ss_hot at 1.08 V; ff_hot and ff_cold at 1.32 V).
 "Extracted" means the drawn core (`layout/core.tcl`, Magic extraction with capacitance, fingers
-merged) inside the schematic of the other blocks. The model is not built yet, so the rows that
-need it are open.
+merged) inside the schematic of the other blocks. "Model" means the Verilog-A model fitted by
+block runs of that netlist at the same corner or mismatch sample (`model`, `trim`). Every figure
+below is from the CI run of `bash .ci/run` on a clean clone unless another command is named.
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
@@ -39,13 +40,14 @@ need it are open.
 | IIP3, transistor two-tone at tt and ss_hot (bench `twotone`, in `.ci/run`) | at least -3 dBm | +3.49 dBm at tt, +1.83 dBm at ss_hot | ss_hot | extracted |
 | IIP3, transistor two-tones at the other corners (`make twotone-CORNER`) | at least -3 dBm | +2.65 (ss_cold), +3.93 (ff_hot), +4.85 dBm (ff_cold) | | extracted |
 | 500 kHz IF tone over other IF components (bench `tone`, tt) | at least 40 dB | 64.8 dB | tt only | extracted |
-| IIP3 at every corner | at least -3 dBm | open | | model, not built |
-| IIP2 after trim, worst of 10 samples | at least 55 dBm | open | | model, not built |
-| Model gain against transistors | at most 1 dB | open | | model, not built |
+| IIP3 at every corner (bench `model`) | at least -3 dBm | +2.28 to +7.64 dBm, +6.02 dBm at tt | ss_cold | model |
+| IIP2 after trim, worst of 10 samples (bench `trim`) | at least 55 dBm | 70.26 to 79.95 dBm, codes 8 to 22 | sample 1 | model |
+| IIP2 before trim, code 15 (bench `trim`) | at least 55 dBm (stretch) | 46.38 to 62.50 dBm, missed | sample 4 | model |
+| Model gain against transistors (bench `model`) | at most 1 dB | 0.07 to 0.24 dB | ss_hot | model against extracted |
 | DSB noise figure at 500 kHz (bench `noise`, estimate) | at most 14 dB (stretch) | 13.1 to 18.4 dB | ss_hot | extracted |
-| Input 1 dB compression | at least -12 dBm (stretch) | open | | model, not built |
+| Input 1 dB compression (bench `model`) | at least -12 dBm (stretch) | -5.41 to -3.33 dBm | ss_hot | model |
 
-The project's own rows hold at every corner (extracted):
+The project's own rows (extracted, and model where the row says so):
 
 | row | limit | result | worst corner |
 |---|---|---|---|
@@ -59,6 +61,24 @@ The project's own rows hold at every corner (extracted):
 | Saturation margin of load PMOS and OTA (bench `op`) | at least 50 mV | 61.7 to 130.8 mV | ss_cold |
 | X-node imbalance after a kick, LO stopped (bench `kick`) | at most 1 mV | 0.77 uV | ss_hot |
 | Mismatch, 10 samples at tt (`op`, `stb`, `kick`) | IF common mode within 25 mV, margins as above | 0.702 to 0.706 V, 107.9 mV, 79.9 deg, 0.41 uV | |
+| PDHC share of the model IIP3 at equal gain (bench `model`) | at least 0.01 dB | -0.04 to +0.01 dB, missed at four corners | ff_hot |
+| Transistor IIP2 on mismatch samples 1 and 2, code 15 (bench `iip2check`, stretch) | at least 55 dBm | 54.72 and 61.44 dBm (model 47.41 and 61.88 dBm) | sample 1 |
+| The same at the model's chosen codes 21 and 14 (bench `iip2check`, stretch) | at least 55 dBm | 68.38 and 58.27 dBm (model 70.67 and 77.20 dBm) | sample 2 |
+
+The model against the transistor two-tones (bench `model` beside `twotone` and
+`make twotone-CORNER`, same extracted core):
+
+| corner | model IIP3 | transistor IIP3 | model minus transistor |
+|---|---|---|---|
+| tt | +6.02 dBm | +3.49 dBm | +2.53 dB |
+| ss_cold | +2.28 dBm | +2.65 dBm | -0.37 dB |
+| ss_hot | +3.20 dBm | +1.83 dBm | +1.37 dB |
+| ff_hot | +6.20 dBm | +3.93 dBm | +2.27 dB |
+| ff_cold | +7.64 dBm | +4.85 dBm | +2.79 dB |
+
+The model leaves out the dependence of the conversion on the IF swing, so it reads up to 2.8 dB
+high; the transistors meet the row at every corner on their own. The PDHC share row is open with
+its three recorded attempts (`doc/design_notes.md`, Model).
 
 The drawn core is 216.8 x 201.5 um and passes DRC and LVS (`signoff run signoff/core.toml`).
 The list of what is still open, with reasons, is `signoff/pending`.
@@ -78,10 +98,13 @@ make && signoff run signoff/falmix.toml
 ```
 
 `bash .ci/run` does both, runs the unit tests (`make test`) and prints `signoff/pending`. On a
-clean clone with 8 cores and an empty HOME it took 36 min 10 s (115 min of CPU), most of it in
-the two transistor two-tones on the extracted core. One run of each bench at tt took: `twotone`
-1710 s, `tone` 559 s, `cm` 188 s, `startup` 169 s, `gain` 86 s, `kick` 7 s, and `stb`, `op`
-and `noise` about a second each.
+clean clone with 8 cores and an empty HOME it took 59 min 51 s (256 min of CPU): 48.6 min of
+benches, whose critical path is the two transistor two-tones (1960 s at tt and 2084 s at ss_hot
+on the loaded machine), then 9.1 min of planted faults, most of it the trim search on 10 samples.
+This is twice the 30 minutes that CI aims at. One run of each bench at tt took: `twotone` 1710 s
+alone and about 2000 s beside the others, `iip2check` 968 s a sample, `tone` 559 s, `model`
+341 s a corner, `cm` 188 s, `startup` 169 s, `trim` 164 s a sample, `gain` 86 s, `kick` 7 s, and
+`stb`, `op` and `noise` about a second each.
 
 While designing, one bench at one corner runs with
 `make && signoff sim signoff/falmix.toml gain --corner tt`. A transistor two-tone at any corner,

@@ -20,8 +20,9 @@ The transconductor carries post-distortion harmonic cancellation (PDHC). A cross
 the opposite X node and biased at VBA, a diode-connected replica fed from IREF, so the pair runs
 in weak inversion at about 13 uA mean with the LO running. Driven from the opposite side, its
 third-order current opposes that of the gm pair. Because the running LO lifts the X nodes, the
-gates take their DC level from VBA and not from the X nodes. The results give what the PDHC pair
-gains, and at small signal its cancellation of the third-order term is still incomplete.
+gates take their DC level from VBA and not from the X nodes. In this design the IF swing, not the
+transconductor, bounds IIP3, and the PDHC pair changes the model's IIP3 at equal gain by -0.04 to
++0.01 dB over the corners.
 
 The drawn unit is the core (gm, PDHC pair, quad and load), laid out with a common-centroid quad
 and measuring 216.8 x 201.5 um. The RF termination, LO buffer, common-mode loop and bias stay as
@@ -89,15 +90,21 @@ and -40 C, bcs resistors and capacitors). Unless another command is named, the r
 | Output IP3 of the whole mixer with the PDHC coupled over the PDHC held | reported | +0.25 dB (6.77 against 6.52 dBV) | schematic | `make twotone-compare`, tt |
 | DSB noise figure at 500 kHz, estimate | at most 14 dB (stretch) | 13.1 dB (ff_cold) to 18.4 dB (ss_hot), 16.3 dB at tt, missed | extracted | `noise`, five corners |
 | Mismatch, 10 fixed-seed samples | IF common mode within 25 mV of 0.7 V, margins at least 50 mV, phase margin at least 60 deg, kick residual at most 1 mV | 0.702 to 0.706 V, saturation margin at least 107.9 mV, phase margin at least 79.9 deg, X-node kick residual at most 0.41 uV | extracted | `op`, `stb` and `kick`, tt samples 1 to 10 |
-| IIP3 (model) | at least -3 dBm | see sign-off report | model | `model`, five corners |
-| IIP2 after trim (model), worst sample | at least 55 dBm | see sign-off report | model | `trim`, tt samples 1 to 10 |
-| IIP2 before trim (model), code 15 | reported | see sign-off report | model | `trim`, tt samples 1 to 10 |
-| Input 1 dB compression (model) | at least -12 dBm (stretch) | see sign-off report | model | `model`, five corners |
-| Model gain against the transistors | at most 1 dB | see sign-off report | model | `model`, five corners |
-| PDHC share of the model IIP3 | reported | see sign-off report | model | `model`, five corners |
+| IIP3 (model) | at least -3 dBm | +2.28 dBm (ss_cold) to +7.64 dBm, +6.02 dBm at tt | model | `model`, five corners |
+| IIP2 after trim (model), worst sample | at least 55 dBm | 70.26 dBm (sample 1) to 79.95 dBm, codes 8 to 22 | model | `trim`, tt samples 1 to 10 |
+| IIP2 before trim (model), code 15 | at least 55 dBm (stretch) | 46.38 dBm (sample 4) to 62.50 dBm, missed on 7 samples | model | `trim`, tt samples 1 to 10 |
+| IIP2, transistor two-tone at code 15 and at the model's code | at least 55 dBm (stretch) | sample 1: 54.72 dBm, and 68.38 dBm at code 21; sample 2: 61.44 dBm, and 58.27 dBm at code 14 | extracted | `iip2check`, tt samples 1 and 2, tones 2.05 and 2.0504 GHz against 2.0 GHz |
+| Input 1 dB compression (model) | at least -12 dBm (stretch) | -5.41 dBm (ss_hot) to -3.33 dBm | model | `model`, five corners |
+| Model gain against the transistors | at most 1 dB | 0.07 to 0.24 dB (ss_hot) | model and extracted | `model`, five corners |
+| PDHC share of the model IIP3 | at least 0.01 dB (project row) | -0.04 dB (ff_hot) to +0.01 dB, missed | model | `model`, five corners |
 
 The noise figure misses its stretch limit. The load PMOS flicker noise and R_D dominate the
-estimate.
+estimate. The model's IIP3 reads 1.4 to 2.8 dB above the transistor two-tones at tt, ss_hot,
+ff_hot and ff_cold and 0.4 dB below at ss_cold, because it leaves out the dependence of the
+conversion on the IF swing. Before trim the model and the transistors agree within 2 dB on
+sample 2 and differ by 7 dB on sample 1. After trim the transistors keep 58 dBm or more, while
+the model predicts 70 dB or more, so a mechanism that the model leaves out sets the trimmed
+IIP2 of the transistors.
 
 ### How the figures are measured
 
@@ -175,7 +182,7 @@ reasons below.
 | load | R_L of 205 ohm with PMOS load devices and a CMFB loop | rsil R_L of 750 ohm, degenerated PMOS 1260/0.3 um, R_D of 4.2 kohm across the pins, fast CMFB |
 | LC tank on the switching pairs | 12 nH | none |
 | dynamic current injection | yes | none |
-| IIP2 | 55.5 dBm untrimmed, with 5 mV of switch V_T offset and 0.5% of R_L mismatch | after the 5-bit load-balance trim, see the results (model) |
+| IIP2 | 55.5 dBm untrimmed, with 5 mV of switch V_T offset and 0.5% of R_L mismatch | 46.4 to 62.5 dBm untrimmed and 70.3 dBm or more after the 5-bit load-balance trim (model, 10 mismatch samples) |
 | conversion gain | 10.2 dB, 9.3 to 14.9 dB over its corners | 7.39 to 9.69 dB (extracted) |
 | IIP3 | 10.9 dBm with 1 MHz tone spacing, 4.4 to 11.7 dBm over its corners | +1.83 to +4.85 dBm (extracted, transistor two-tones) |
 | DSB noise figure at 500 kHz | 12 dB | 13.1 to 18.4 dB (extracted, estimate) |
@@ -234,7 +241,8 @@ is lowest, and ss_hot, where the swing is largest, together.
 ## Model
 
 The model (`model/falmix.va`, compiled with OpenVAF) is used for the records too long for the
-transistors: IIP3 at every corner, P1dB and the trim search. Write v = (V(RFP) - V(RFN))/2 for the
+transistors: IIP3 at every corner, P1dB and the trim search. Its gain agrees with the
+transistors within 0.24 dB at every corner. Write v = (V(RFP) - V(RFN))/2 for the
 RF voltage on one side and v_LO = V(LOP) - V(LON). Then
 
 ```
@@ -261,7 +269,8 @@ Every parameter is fitted from block runs at the same corner and mismatch sample
 | parameter | fitted from | deck |
 |---|---|---|
 | VCTRL for the other runs | operating point with the loop closed | `op.sp` |
-| V_os+, V_os-, V_sw | quad currents against a DC gate voltage, with each gm side raised in turn | `quad.sp` |
+| V_sw, and the mean of V_os+ and V_os- | quad currents against a DC gate voltage, with each gm side raised in turn | `quad.sp` |
+| V_os+ - V_os- | the share of the common-mode IM2 current at f2 - f1 that leaves the quad as a differential current with the LO running | `rftones.sp` |
 | T0, f_p, C_L | loop gain broken at VCTRL with the quad held in one state, and the pin impedance | `loop.sp` |
 | share(code) | the IFP side's share of the PMOS transconductance at every code | `shares.sp` |
 | b1 to b5, V_low, V_high, R_D | IF pin currents against differential and common-mode pin voltage with the LO running | `ifsweep.sp` |

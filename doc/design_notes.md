@@ -211,6 +211,13 @@ misses the 7 dB target, and the PDHC mean current there is 9.2 uA. The signoff c
 set the passives apart from the transistors, so the case is kept in the crossings table of the
 design review rather than as a row.
 
+**CI took 59 min 51 s with the model.** The model at five corners (341 to 353 s each), the trim
+search on 10 samples (164 s each), `iip2check` on two samples (968 s each) and the trim fault's
+rerun of 10 samples (548 s, after the benches) came on top of the 115 CPU minutes of the last
+landing, and with eight runs sharing eight cores the two transistor two-tones took 1960 and
+2084 s instead of 1710 s. The run is twice the 30 minutes that CI aims at. The two-tones are the
+critical path, and the faults run only after every bench has finished.
+
 ## Model
 
 **Switching width fitted at 0.83 V.** The first gate sweep of the quad spanned 0.3 V either way,
