@@ -46,7 +46,7 @@ Findings on the first plan
        6.5 dB of IIP3 over its corners.
      - serious
      - Current-defined PDHC bias (DR3). IIP3 target +5 dBm at tt and -1 dBm at every corner.
-     - Model IIP3 at every corner is not built yet. ``twotone`` at tt: +0.79 dBm, against the +5 dBm target. The IF swing, not the transconductor, sets IIP3 (see the design notes).
+     - ``model`` (extracted core, CI): IIP3 +2.28 dBm (ss_cold) to +7.64 dBm, +6.02 dBm at tt. ``twotone`` on the extracted core: +1.83 dBm (ss_hot) to +4.85 dBm, +3.49 dBm at tt, which misses the +5 dBm target. The IF swing, not the transconductor, sets IIP3 (see the design notes).
    * - DR5
      - Nothing biases the LO buffer's input, so a 0 V-mean LO leaves the CML tail starved.
      - serious
@@ -64,13 +64,13 @@ Findings on the first plan
      - serious
      - Model IM2 from three codes, direct runs at the chosen code and its neighbours, and the
        full sweep as a make target.
-     - Not built yet (the model and the trim search are pending).
+     - ``trim`` in CI, 10 samples at tt: 164 s a sample, codes 8 to 22, IIP2 70.26 to 79.95 dBm. The full sweep (``make trim-sweep``) chose the same code and the same IIP2 on every sample.
    * - DR8
      - With linear loads the model reports compression near -7 dBm where the transistors
        compress near -14 dBm.
      - minor
      - Swing budget with the PMOS and quad in saturation, and output swing limits in the model.
-     - Not built yet (the model is pending).
+     - The model's pin loads are fitted with the LO running over 0.35 V either way a pin. ``model`` P1dB: -5.41 dBm (ss_hot) to -3.33 dBm. The transistor single-tone sweep against it was not run.
 
 Cases from the second review
 ----------------------------
@@ -180,7 +180,7 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - The model's loop needs DC gain and pole from ``stb``.
      - minor
      - Model issue.
-     - Not built yet.
+     - ``model`` and ``trim`` fit T0 and the pole from a loop-gain run (``benches/fit/loop.sp``) at each corner and sample.
    * - DR19
      - The PMOS reaches triode at the IF peaks at ss_hot.
      - serious
