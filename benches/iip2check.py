@@ -8,30 +8,23 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from falmix import model  # noqa: E402
 from falmix.blockruns import Workspace  # noqa: E402
-from falmix.trim import best_code, fit_affine, neighbours, pick_least  # noqa: E402
+from falmix.trim import search  # noqa: E402
 
-SEARCH_CODES = (7, 15, 23)
-FIT_LEVELS_DBM = (-26, -16)
 PLAN = model.SHORT
 
 workspace = Workspace()
 vcm = model.corner_values()["vcm"]
 
 # Fit this sample and search its code as the trim bench does, on the short plan's frequencies
-parameters, _, shares, base = model.fit_corner(workspace, levels=FIT_LEVELS_DBM, held=False)
-runs = {}
+parameters, _, shares, base = model.fit_corner(workspace, levels=model.SAMPLE_LEVELS_DBM, held=False)
 
 
 def at_code(code):
-    if code not in runs:
-        runs[code] = model.twotone(workspace, f"code{code}", dict(parameters, share=shares[code]), vcm,
-                                   plan=PLAN)
-    return runs[code]
+    return model.twotone(workspace, f"code{code}", dict(parameters, share=shares[code]), vcm, plan=PLAN)
 
 
-alpha, beta, _ = fit_affine(list(SEARCH_CODES), [at_code(code)["im2_phasor"] for code in SEARCH_CODES])
-candidates = neighbours(best_code(alpha, beta))
-chosen = pick_least({code: abs(at_code(code)["im2_phasor"]) for code in candidates})
+result = search(at_code)
+runs, chosen = result["runs"], result["chosen"]
 
 # Transistor two-tones at the balanced and the chosen code
 (rf1, rf2), lo = PLAN["rf"], PLAN["lo"]

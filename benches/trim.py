@@ -10,33 +10,24 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from falmix import model  # noqa: E402
 from falmix.blockruns import Workspace  # noqa: E402
-from falmix.trim import best_code, fit_affine, neighbours, pick_least  # noqa: E402
-
-SEARCH_CODES = (7, 15, 23)
-FIT_LEVELS_DBM = (-26, -16)
+from falmix.trim import pick_least, search  # noqa: E402
 
 workspace = Workspace()
 vcm = model.corner_values()["vcm"]
 
 # Fit this sample at the balanced code
-parameters, _, shares, _ = model.fit_corner(workspace, levels=FIT_LEVELS_DBM, held=False)
+parameters, _, shares, _ = model.fit_corner(workspace, levels=model.SAMPLE_LEVELS_DBM, held=False)
 
 
 def at_code(code):
     return model.twotone(workspace, f"code{code}", dict(parameters, share=shares[code]), vcm)
 
 
-# Model IM2 at three codes, then the least of the affine fit over all 32
-runs = {code: at_code(code) for code in SEARCH_CODES}
-alpha, beta, residual = fit_affine(list(runs), [runs[code]["im2_phasor"] for code in runs])
-print(f"affine residual {residual:.3g}")
-predicted = best_code(alpha, beta)
-
-# Confirm the predicted code and its neighbours by model runs
-for code in neighbours(predicted):
-    if code not in runs:
-        runs[code] = at_code(code)
-chosen = pick_least({code: abs(runs[code]["im2_phasor"]) for code in neighbours(predicted)})
+# Model IM2 at three codes, the least of the affine fit over all 32, its neighbours confirmed
+result = search(at_code)
+runs, alpha, beta = result["runs"], result["alpha"], result["beta"]
+predicted, chosen = result["predicted"], result["chosen"]
+print(f"affine residual {result['residual']:.3g}")
 
 # Recorded sweep (make trim-sweep): every code by a model run, against the search
 if os.environ.get("FALMIX_TRIM_SWEEP"):

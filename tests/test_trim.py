@@ -6,7 +6,7 @@ import pytest
 import make_cases
 from falmix.fit import FitError
 from falmix.records import read_record
-from falmix.trim import best_code, fit_affine, neighbours, pick_least, worst_iip2
+from falmix.trim import best_code, fit_affine, neighbours, pick_least, search
 
 BETA = (0.6 + 0.8j) * 1e-5
 
@@ -68,8 +68,16 @@ def test_pick_least_refuses_bad_magnitudes():
         pick_least({3: float("nan"), 4: 1e-6})
 
 
-@pytest.mark.parametrize("values", [[52.0, 58.0, 61.0], [61.0, 58.0, 52.0]])
-def test_worst_iip2_in_either_order(values):
-    assert worst_iip2(values) == 52.0
-    with pytest.raises(FitError):
-        worst_iip2([])
+@pytest.mark.parametrize("null", [4.4, 13.4, 26.6])
+def test_search_confirms_the_predicted_code(null):
+    # Affine IM2 with a small bow, so the confirmation among the neighbours decides
+    calls = []
+
+    def run_at(code):
+        calls.append(code)
+        return dict(im2_phasor=BETA * (code - null) + 2e-8 * (code - 15) ** 2)
+
+    result = search(run_at)
+    assert result["chosen"] == min(range(32), key=lambda code: abs(run_at(code)["im2_phasor"]))
+    assert len(set(calls[:len(result["runs"])])) == len(result["runs"])
+    assert set(result["runs"]) == {7, 15, 23} | set(neighbours(result["predicted"]))

@@ -14,6 +14,9 @@ from .tones import tone_amplitudes, tone_phasors
 
 BALANCED_CODE = 15
 FIT_LEVELS_DBM = (-30, -20, -14)
+
+# Two levels suffice on a mismatch sample, whose search needs a1 and a2 more than a3 and a5
+SAMPLE_LEVELS_DBM = (-26, -16)
 LO_EMF = open_peak_for_dbm(0.0)
 
 # Model two-tone: the specification's frequencies, a 10 us window after 0.55 us

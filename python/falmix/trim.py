@@ -6,6 +6,9 @@ import numpy as np
 
 from .fit import FitError
 
+# Codes of the three model runs that the affine fit starts from
+SEARCH_CODES = (7, 15, 23)
+
 
 def fit_affine(codes, phasors):
     """Complex alpha and beta of P(code) = alpha + beta code, and the relative rms residual."""
@@ -56,11 +59,20 @@ def pick_least(magnitudes):
     return min(sorted(magnitudes), key=lambda code: magnitudes[code])
 
 
-def worst_iip2(values):
-    """Least of the IIP2 values."""
-    values = list(values)
-    if not values:
-        raise FitError("no IIP2 value")
-    if not all(math.isfinite(value) for value in values):
-        raise FitError("IIP2 value is not finite")
-    return min(values)
+def search(run_at, codes=SEARCH_CODES):
+    """Code of least IM2: an affine fit over codes, then the predicted code and its neighbours run.
+
+    run_at(code) returns a dict with the complex "im2_phasor" of one model run and is called once
+    a code. Returns the runs by code, the fit and the predicted and chosen codes.
+    """
+    runs = {}
+
+    def at(code):
+        if code not in runs:
+            runs[code] = run_at(code)
+        return runs[code]
+
+    alpha, beta, residual = fit_affine(list(codes), [at(code)["im2_phasor"] for code in codes])
+    predicted = best_code(alpha, beta)
+    chosen = pick_least({code: abs(at(code)["im2_phasor"]) for code in neighbours(predicted)})
+    return dict(runs=runs, alpha=alpha, beta=beta, residual=residual, predicted=predicted, chosen=chosen)

@@ -220,6 +220,11 @@ critical path, and the faults run only after every bench has finished.
 
 ## Model
 
+**Fitting runs loaded another kit's device models.** The first runs of the fitting decks failed
+to open psp103.osdi under a kit that is not this one, because ngspice read the kit's .spiceinit
+with a PDK variable left over in the shell. `python/falmix/blockruns.py` now writes each run
+folder's own .spiceinit, points HOME at that folder and sets PDK to ihp-sg13g2 for every run.
+
 **Switching width fitted at 0.83 V.** The first gate sweep of the quad spanned 0.3 V either way,
 where the pairs steer only 70% of their current, so the tanh fit traded width against amplitude.
 The pairs switch softly (V_sw 0.32 V at tt, 0.36 V at ss_hot against 0.63 V of LO at the
