@@ -93,7 +93,7 @@ in `signoff/pending`.
 Set up the packages that the project uses, then build it and run the sign-off:
 
 ```
-apt-get install -y make && python3 -m pip install numpy scipy pytest klayout
+apt-get update && apt-get install -y make git && python3 -m pip install numpy scipy pytest klayout
 make && signoff run signoff/falmix.toml
 ```
 
