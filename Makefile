@@ -64,9 +64,10 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 doc/core.png: build/layout/core.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 900
 
-# Extracted core with its fingers merged into multi-finger devices and its floating nets folded
-# into their neighbours: electrically Magic's netlist, with a tenth of the devices and 5 times
-# faster in the transients
+# Extracted core with its fingers merged into multi-finger devices, each resistor body's
+# capacitance on the heads of its own resistor and any other floating net folded into its
+# neighbours: electrically Magic's netlist, with a tenth of the devices and 5 times faster in the
+# transients
 all: build/extracted/core_merged.spice
 build/extracted/core.spice: build/layout/core.gds build/spice/core.spice
 	signoff extract -D core_extracted= --out build/signoff/extract signoff/core.toml core

@@ -33,3 +33,14 @@ at the head of that function's section (`GM`, `SWITCH`, `LOAD`, `LOOP`, `COMPRES
 | `loop.dat` | loop gain 30/(1 + jf/400 kHz) with a second pole at 200 MHz, as real and imaginary columns |
 | `compression.dat` | single-tone gain of a1 x + a3 x^3 against the input level in 0.5 dB steps |
 | `trim.dat` | IM2 phasor affine in the trim code at five codes, with its null at code 13.4 |
+
+The reduction of the extracted core (`layout/merge_fingers.py`) is tested on small netlists
+written by hand. Capacitances are in fF.
+
+| file | contents |
+|---|---|
+| `merge_body.spice` | one rppd with its body net coupled to both heads (1 each), to VSS (10) and to a MIM net (4), beside two fingers of one transistor |
+| `merge_fold.spice` | an rsil with its body as above and a floating metal piece coupled to P (2), R (3) and VSS (5), which folds by star-mesh |
+| `merge_shared.spice` | two trim branches sharing a head, whose bodies are told apart by their coupling to the far heads |
+| `merge_garbled.spice` | a capacitor line without its value |
+| `merge_device_floating.spice` | a transistor drain on a net that Magic marked floating |
