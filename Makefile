@@ -160,3 +160,9 @@ trim-sweep: all
 .PHONY: datasheet
 datasheet: build/model/falmix.osdi
 	python3 doc/plots.py
+
+# Wiring check: op and trim on signoff's RC extraction of the core against the C extraction at
+# the worst corners, recorded and kept out of CI
+.PHONY: rc-check
+rc-check: all
+	python3 benches/rccheck.py

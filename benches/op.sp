@@ -37,5 +37,11 @@ echo "ota_out_margin_v = $&ota_n"
 echo "ota_mirror_margin_v = $&ota_p"
 echo "ota_tail_margin_v = $&ota_tail"
 echo "sat_margin_mv = $&margin"
+
+* Supply current and X-node level for the wiring check
+let supply = -i(VDD) * 1e3
+let vx = (v(xdut.xcore.XP) + v(xdut.xcore.XN)) / 2
+echo "supply_ma = $&supply"
+echo "vx_v = $&vx"
 .endc
 .end
