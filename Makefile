@@ -166,3 +166,10 @@ datasheet: build/model/falmix.osdi
 .PHONY: rc-check
 rc-check: all
 	python3 benches/rccheck.py
+
+# Recorded long run: the gain transient on the RC extraction at ff_hot, one run at a time, with
+# a time-out three times the sign-off's because it runs for over 20 minutes
+.PHONY: rc-gain
+rc-gain: all
+	python3 benches/rccheck.py --configs-only --patience 6
+	signoff sim -j 1 build/rc/falmix_rc.toml gain --corner ff_hot --samples 0 --out build/rc/gain-ff_hot

@@ -63,7 +63,7 @@ def core_table(lines):
     raise CheckError(f"{CONFIG.name} has no [[cell]] named core")
 
 
-def write_configs():
+def write_configs(patience=None):
     text = CONFIG.read_text()
     lines = text.splitlines()
     begin, end = core_table(lines)
@@ -75,6 +75,12 @@ def write_configs():
         body.pop()
     body.append('parasitics = "rc"')
     rc_lines = lines[:begin + 1] + body + [""] + lines[end:]
+
+    # Give the RC copy a longer time-out for its gain transient, which runs for tens of minutes
+    if patience is not None:
+        rc_lines = [line for line in rc_lines if not re.match(r"patience\s*=", line)]
+        first_table = next(i for i, line in enumerate(rc_lines) if line.lstrip().startswith("["))
+        rc_lines.insert(first_table, f"patience = {patience}\n")
 
     FOLDER.mkdir(parents=True, exist_ok=True)
     header = "# Written by benches/rccheck.py from signoff/falmix.toml; edits here are lost\n"
@@ -121,7 +127,7 @@ def check_rest():
 
 def simulate(config, bench, corner, kind):
     out = FOLDER / f"{kind}-{bench}-{corner}"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
+    command = ["signoff", "sim", "-j", "1", str(config.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "--out", str(out.relative_to(ROOT))]
     print(f"rccheck: running {bench} at {corner} on the {kind.upper()} extraction", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -197,9 +203,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--configs-only", action="store_true", help="write the configuration copies and stop")
+    parser.add_argument("--patience", type=int, help="time-out factor of the RC copy (default: the sign-off's)")
     arguments = parser.parse_args()
     try:
-        configs = write_configs()
+        configs = write_configs(arguments.patience)
         print(f"rccheck: wrote {configs['rc'].relative_to(ROOT)} and {configs['c'].relative_to(ROOT)}", flush=True)
         if arguments.configs_only:
             return 0
