@@ -64,9 +64,10 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 doc/core.png: build/layout/core.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@ 900
 
-# Extracted core with its fingers merged into multi-finger devices and its floating nets folded
-# into their neighbours: electrically Magic's netlist, with a tenth of the devices and 5 times
-# faster in the transients
+# Extracted core with its fingers merged into multi-finger devices, each resistor body's
+# capacitance on the heads of its own resistor and any other floating net folded into its
+# neighbours: electrically Magic's netlist, with a tenth of the devices and 5 times faster in the
+# transients
 all: build/extracted/core_merged.spice
 build/extracted/core.spice: build/layout/core.gds build/spice/core.spice
 	signoff extract -D core_extracted= --out build/signoff/extract signoff/core.toml core
@@ -159,3 +160,16 @@ trim-sweep: all
 .PHONY: datasheet
 datasheet: build/model/falmix.osdi
 	python3 doc/plots.py
+
+# Wiring check: op and trim on signoff's RC extraction of the core against the C extraction at
+# the worst corners, recorded and kept out of CI
+.PHONY: rc-check
+rc-check: all
+	python3 benches/rccheck.py
+
+# Recorded long run: the gain transient on the RC extraction at ff_hot, one run at a time, with
+# a time-out three times the sign-off's because it runs for over 20 minutes
+.PHONY: rc-gain
+rc-gain: all
+	python3 benches/rccheck.py --configs-only --patience 6
+	signoff sim -j 1 build/rc/falmix_rc.toml gain --corner ff_hot --samples 0 --out build/rc/gain-ff_hot
