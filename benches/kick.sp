@@ -3,7 +3,7 @@ falmix PDHC latch check with the LO stopped
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.7
+.param vdd=1.2 vcm=0.7 iref=20u
 .include ../build/spice/core.spice
 .include ../build/xschem/rfin.spice
 .include ../build/xschem/lobuf.spice
@@ -14,7 +14,7 @@ falmix PDHC latch check with the LO stopped
 RRFP RFP 0 50
 RRFN RFN 0 50
 xrfin RFP RFN GP GN VB 0 rfin
-.include frozen.spice
+.include stopped.spice
 VZ VCTRLB VCTRLA 0
 
 * Push 200 uA into XP for 5 ns, then let it go
@@ -25,24 +25,16 @@ IKICK 0 xcore.XP pulse(0 200u 20n 0.2n 0.2n 5n 1)
 .tran 10p 200n 0 50p
 
 .control
-let kick_worst = 0
-foreach state 1 -1
-  alterparam lostate = $state
-  reset
-  run
+run
 
-  * X-node imbalance before the kick and 150 ns after it
-  let xd = v(xcore.XP) - v(xcore.XN)
-  meas tran before avg xd from=10n to=19n
-  meas tran peak max xd from=20n to=30n
-  meas tran after avg xd from=180n to=200n
-  let residual = abs(after - before) * 1e3
-  let pushed = (peak - before) * 1e3
-  echo "state $state: kick_mv $&pushed residual_mv $&residual"
-  if residual > kick_worst
-    let kick_worst = residual
-  end
-end
-echo "kick_residual_mv = $&kick_worst"
+* X-node imbalance before the kick and 150 ns after it
+let xd = v(xcore.XP) - v(xcore.XN)
+meas tran before avg xd from=10n to=19n
+meas tran peak max xd from=20n to=30n
+meas tran after avg xd from=180n to=200n
+let residual = abs(after - before) * 1e3
+let pushed = (peak - before) * 1e3
+echo "kick_mv = $&pushed"
+echo "kick_residual_mv = $&residual"
 .endc
 .end

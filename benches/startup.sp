@@ -3,7 +3,7 @@ falmix start-up from 0 V with the LO running
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.7
+.param vdd=1.2 vcm=0.7 iref=20u
 .include ../build/spice/core.spice
 .include ../build/xschem/rfin.spice
 .include ../build/xschem/lobuf.spice
@@ -15,7 +15,7 @@ falmix start-up from 0 V with the LO running
 
 * Supply ramps from 0 V in 100 ns; reference current and VCM already present
 VDD VDD 0 pwl(0 0 100n {vdd})
-IREF VDD IREF 20u
+IREF VDD IREF {iref}
 VVCM VCM 0 {vcm}
 
 * Trim pins at the balanced code 15, following the supply

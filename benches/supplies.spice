@@ -2,7 +2,7 @@
 
 * Supply, reference current and common-mode reference
 VDD VDD 0 {vdd}
-IREF VDD IREF 20u
+IREF VDD IREF {iref}
 VVCM VCM 0 {vcm}
 
 * Trim pins at the balanced code 15

@@ -3,7 +3,7 @@ falmix two-tone IIP3 on transistors
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.7
+.param vdd=1.2 vcm=0.7 iref=20u
 .include ../build/spice/core.spice
 .include ../build/xschem/rfin.spice
 .include ../build/xschem/lobuf.spice

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from falmix.intercept import available_power_dbm, iip2_dbm, iip3_dbm, open_peak_for_dbm
-from falmix.noise import device_totals, read_ascii_raw, running_split
+from falmix.noise import device_totals, read_ascii_raw, rf_split, running_split
 from falmix.records import RecordError, read_record
 from falmix.tones import clean_ratio_db, tone_amplitudes
 
@@ -124,3 +124,31 @@ def test_noise_generator_parts_are_not_counted_twice(noise_cases):
 def test_damaged_noise_summary_fails(noise_cases, name):
     with pytest.raises(RecordError):
         running_split(read_ascii_raw(noise_cases / name), *NOISE_GROUPS, source_fraction=0.5)
+
+
+RF_GROUPS = (["rsrcp", "rsrcn"], [".xrfin.", ".xcore.xgm."], [".xcore.xload."])
+REFERENCE = [".xcore.xgm."]
+
+
+def test_rf_split_carries_the_source_by_the_thermal_part(noise_cases):
+    low = read_ascii_raw(noise_cases / "noise_low.raw")
+    rf = read_ascii_raw(noise_cases / "noise_rf.raw")
+    nf_db, shares = rf_split(low, rf, *RF_GROUPS, REFERENCE)
+    # Path ratio 100, so in units of 1e-18 V^2/Hz: source 2, ahead 2 + 4, behind 16
+    assert nf_db == pytest.approx(10 * math.log10(12 * math.pi ** 2 / 8), abs=0.01)
+    assert shares["ahead"] == pytest.approx(0.25, abs=1e-3)
+    assert shares["behind"] == pytest.approx(2 / 3, abs=1e-3)
+
+
+def test_rf_split_needs_the_rf_point_first(noise_cases):
+    low = read_ascii_raw(noise_cases / "noise_low.raw")
+    rf = read_ascii_raw(noise_cases / "noise_rf.raw")
+    with pytest.raises(RecordError):
+        rf_split(rf, low, *RF_GROUPS, REFERENCE)
+
+
+@pytest.mark.parametrize("name", ["noise_rf_cut.raw", "noise_rf_bare.raw"])
+def test_damaged_rf_point_fails(noise_cases, name):
+    low = read_ascii_raw(noise_cases / "noise_low.raw")
+    with pytest.raises(RecordError):
+        rf_split(low, read_ascii_raw(noise_cases / name), *RF_GROUPS, REFERENCE)

@@ -7,19 +7,21 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "python"))
 
-from falmix.noise import read_ascii_raw, running_split  # noqa: E402
+from falmix.noise import read_ascii_raw, rf_split  # noqa: E402
 
-# Ahead of the quad: the source, gm and the PDHC, whose flicker noise the running LO moves away
-SOURCE = ["rgp", "rgn"]
-# The drawn core's devices carry their gate net in their name; its other devices count behind
-AHEAD = [".xcore.xgm.", ".xcore.xpdhc.", "_gp.", "_gn.", "_xpdhc_gap.", "_xpdhc_gan."]
+# Source resistors at 290 K
+SOURCE = ["rsrcp", "rsrcn"]
+# Ahead of the quad: the RF input, gm and the PDHC; the drawn core's devices carry their gate net
+AHEAD = [".xrfin.", ".xcore.xgm.", ".xcore.xpdhc.", "_gp.", "_gn.", "_xpdhc_gap.", "_xpdhc_gan."]
 BEHIND = [".xcore.", ".xcmfb.", ".xbias.", ".xlobuf.", "rnext", "rlop", "rlon"]
+# gm pair, whose drain noise takes the signal current's path to the IF
+REFERENCE = [".xcore.xgm.", "_gp.", "_gn."]
 
-# Half of the source resistors' noise is the RF termination's, which is the mixer's own
-path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise.raw"
-print(f"reading {path}")
-vectors = read_ascii_raw(path)
-nf_dsb_db, shares = running_split(vectors, SOURCE, AHEAD, BEHIND, source_fraction=0.5)
+folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+print(f"reading {folder / 'noise.raw'} and {folder / 'noise_rf.raw'}")
+low = read_ascii_raw(folder / "noise.raw")
+rf = read_ascii_raw(folder / "noise_rf.raw")
+nf_dsb_db, shares = rf_split(low, rf, SOURCE, AHEAD, BEHIND, REFERENCE)
 print(f"nf_dsb_db = {nf_dsb_db:.2f}")
 for group in ("source", "ahead", "behind"):
     print(f"share_{group}_pct = {100 * shares[group]:.1f}")

@@ -82,14 +82,8 @@ def device_totals(vectors):
     return totals
 
 
-def running_split(vectors, source, ahead, behind, source_fraction=1.0, if_index=0, white_index=1):
-    """DSB noise figure with sources ahead of the quad taken white and those behind at the IF.
-
-    source, ahead and behind are lists of name fragments; a device matches the first group
-    that holds one of its fragments. source_fraction is the part of the source resistors'
-    noise that the signal source makes; the rest counts ahead of the quad. Returns
-    (nf_dsb_db, shares) where shares maps each group to its part of the output noise power.
-    """
+def _grouped(vectors, source, ahead, behind, index):
+    """Whole-device densities sorted into the three groups, checked against the total at index."""
     totals = device_totals(vectors)
     if "onoise_spectrum" not in vectors:
         raise RecordError("no onoise_spectrum in the record")
@@ -103,25 +97,84 @@ def running_split(vectors, source, ahead, behind, source_fraction=1.0, if_index=
                 break
         else:
             raise RecordError(f"noise source {name} belongs to no group")
-    total = sum(float(d[if_index]) ** 2 for d in totals.values())
-    reported = float(vectors["onoise_spectrum"][if_index]) ** 2
+    total = sum(float(d[index]) ** 2 for d in totals.values())
+    reported = float(vectors["onoise_spectrum"][index]) ** 2
     if not math.isclose(total, reported, rel_tol=0.02):
         raise RecordError(f"device noise adds to {total:.4g} V^2/Hz where the total is {reported:.4g}")
     if not groups["source"]:
         raise RecordError("no source resistor in the record")
+    return groups
 
-    # Ahead of the quad only the white part survives: scale the white point by the source's gain
-    source_if = sum(float(d[if_index]) ** 2 for d in groups["source"].values())
-    source_white = sum(float(d[white_index]) ** 2 for d in groups["source"].values())
-    gain_ratio = source_if / source_white
-    ahead_white = sum(float(d[white_index]) ** 2 for d in groups["ahead"].values())
-    powers = {
-        "source": source_if * source_fraction,
-        "ahead": ahead_white * gain_ratio + source_if * (1 - source_fraction),
-        "behind": sum(float(d[if_index]) ** 2 for d in groups["behind"].values()),
-    }
+
+def _power(group, index):
+    return sum(float(d[index]) ** 2 for d in group.values())
+
+
+def _figure(powers):
     factor = sum(powers.values()) / powers["source"]
     nf_dsb_db = 10 * math.log10(factor * math.pi ** 2 / 8)
     whole = sum(powers.values())
-    shares = {group: power / whole for group, power in powers.items()}
-    return nf_dsb_db, shares
+    return nf_dsb_db, {group: power / whole for group, power in powers.items()}
+
+
+def running_split(vectors, source, ahead, behind, source_fraction=1.0, if_index=0, white_index=1):
+    """DSB noise figure with sources ahead of the quad taken white and those behind at the IF.
+
+    source, ahead and behind are lists of name fragments; a device matches the first group
+    that holds one of its fragments. source_fraction is the part of the source resistors'
+    noise that the signal source makes; the rest counts ahead of the quad. Returns
+    (nf_dsb_db, shares) where shares maps each group to its part of the output noise power.
+    """
+    groups = _grouped(vectors, source, ahead, behind, if_index)
+
+    # Ahead of the quad only the white part survives: scale the white point by the source's gain
+    source_if = _power(groups["source"], if_index)
+    gain_ratio = source_if / _power(groups["source"], white_index)
+    powers = {
+        "source": source_if * source_fraction,
+        "ahead": _power(groups["ahead"], white_index) * gain_ratio + source_if * (1 - source_fraction),
+        "behind": _power(groups["behind"], if_index),
+    }
+    return _figure(powers)
+
+
+def rf_split(low, rf, source, ahead, behind, reference, part="_idid", if_index=0, white_index=1):
+    """DSB noise figure where the RF input blocks the source below RF.
+
+    low holds the IF and white points and rf the RF point, both as read_ascii_raw gives them.
+    Sources ahead of the quad are compared with the source at RF. The source's RF output is
+    carried to the IF by the ratio, white point over RF, of the thermal channel noise (generator
+    part) of the reference devices, which enter at the X nodes as the signal current does.
+    Sources behind the quad are taken at the IF. Returns (nf_dsb_db, shares) as running_split.
+    """
+    # IF below the white point below RF
+    try:
+        points = (low["frequency"][if_index], low["frequency"][white_index], rf["frequency"][0])
+    except (KeyError, IndexError) as error:
+        raise RecordError("the records lack the IF, white or RF point") from error
+    if not points[0] < points[1] < points[2]:
+        raise RecordError(f"points at {points[0]:g}, {points[1]:g} and {points[2]:g} Hz, rising order expected")
+
+    low_groups = _grouped(low, source, ahead, behind, if_index)
+    _grouped(low, source, ahead, behind, white_index)
+    rf_groups = _grouped(rf, source, ahead, behind, 0)
+
+    # Path from the X nodes to the IF, at the white point over RF
+    names = [name for name in device_totals(rf) if any(fragment in name for fragment in reference)]
+    if not names:
+        raise RecordError("no reference device in the record")
+    missing = [name for name in names if f"onoise_{name}{part}" not in low or f"onoise_{name}{part}" not in rf]
+    if missing:
+        raise RecordError(f"no {part} part for {', '.join(missing)}")
+    white = sum(float(low[f"onoise_{name}{part}"][white_index]) ** 2 for name in names)
+    at_rf = sum(float(rf[f"onoise_{name}{part}"][0]) ** 2 for name in names)
+    if white <= 0 or at_rf <= 0:
+        raise RecordError(f"the reference devices' {part} noise is zero")
+    path_ratio = white / at_rf
+
+    powers = {
+        "source": _power(rf_groups["source"], 0) * path_ratio,
+        "ahead": _power(rf_groups["ahead"], 0) * path_ratio,
+        "behind": _power(low_groups["behind"], if_index),
+    }
+    return _figure(powers)

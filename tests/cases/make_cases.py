@@ -95,6 +95,39 @@ def noise_cases(folder):
     stray["onoise_n.xstray.xm9.nsg13_lv_nmos"] = [0.0, 0.0]
     write_raw(folder, "noise_stray.raw", stray, "the same with a device in no group")
 
+    # RF input in the bench: the source blocked below RF, its gm device with a thermal part
+    low = {
+        "frequency": [500e3, 20e6],
+        "onoise_spectrum": [],
+        "onoise_rsrcp": [1e-12, 2e-11],
+        "onoise_rsrcn": [1e-12, 2e-11],
+        "onoise_n.xrfin.xr1.nr1": [3e-10, 3e-10],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos": [5e-9, 2.5e-9],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos_idid": [2e-9, 2e-9],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos_flicker": [21 ** 0.5 * 1e-9, 1.5e-9],
+        "onoise_n.xcore.xload.xmpp.nsg13_lv_pmos": [4e-9, 1e-9],
+    }
+    wholes = ["onoise_rsrcp", "onoise_rsrcn", "onoise_n.xrfin.xr1.nr1",
+              "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos", "onoise_n.xcore.xload.xmpp.nsg13_lv_pmos"]
+    low["onoise_spectrum"] = [sum(low[name][point] ** 2 for name in wholes) ** 0.5 for point in (0, 1)]
+    rf = {
+        "frequency": [2e9],
+        "onoise_spectrum": [],
+        "onoise_rsrcp": [1e-10],
+        "onoise_rsrcn": [1e-10],
+        "onoise_n.xrfin.xr1.nr1": [2 ** 0.5 * 1e-10],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos": [2e-10],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos_idid": [2e-10],
+        "onoise_n.xcore.xgm.xm1.nsg13_lv_nmos_flicker": [0.0],
+        "onoise_n.xcore.xload.xmpp.nsg13_lv_pmos": [3e-10],
+    }
+    rf["onoise_spectrum"] = [sum(rf[name][0] ** 2 for name in wholes) ** 0.5]
+    write_raw(folder, "noise_low.raw", low, "IF and white points with the source blocked")
+    write_raw(folder, "noise_rf.raw", rf, "RF point of the same circuit")
+    write_raw(folder, "noise_rf_cut.raw", rf, "the RF point cut short by one value", cut=1)
+    bare = {name: values for name, values in rf.items() if not name.endswith("_idid")}
+    write_raw(folder, "noise_rf_bare.raw", bare, "the RF point without the thermal part")
+
 
 # Known answers of the fit cases
 GM = {"a1": 20e-3, "a2": 0.05, "a3": -40e-3, "a5": 0.1}

@@ -1,8 +1,8 @@
-* falmix blocks with the quad frozen and VCTRL brought out
+* falmix blocks with the LO stopped and VCTRL brought out
 
 .include supplies.spice
 
-* Quiet LO input
+* Quiet LO input behind the 100 ohm source
 RLOP LOP 0 50
 RLON LON 0 50
 
@@ -11,8 +11,3 @@ xcore VDD 0 GP GN VBA LOQP LOQN IFP IFN VCTRLB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cor
 xlobuf VDD 0 LOP LON LOQP LOQN VLB VQG NBLO lobuf
 xcmfb VDD 0 IFP IFN VCM VCTRLA NBOTA cmfb
 xbias VDD 0 IREF VB VQG VLB VBA NBLO NBOTA bias
-
-* Quad held in one static LO state, 0.3 V either side of VQG
-.param lostate=1
-BLOQP LOQP 0 V=v(VQG) + 0.3*lostate
-BLOQN LOQN 0 V=v(VQG) - 0.3*lostate
