@@ -41,7 +41,13 @@ twotone-all: all
 twotone-%: all
 	signoff sim signoff/falmix.toml twotone --corner $* --out build/signoff/twotone-$*
 
-# Recorded long runs: gain, op, stb and kick at the crossings of the ranges
+# Recorded long run: transistor two-tone at ss_hot at the high ends of IREF and VCM, where the
+# load PMOS has the least margin at the IF peaks
+.PHONY: twotone-range
+twotone-range: all
+	signoff sim signoff/falmix.toml twotone --corner ss_hot --samples 0 -j 1 --at iref=22e-6 --at vcm=0.725 --out build/signoff/twotone-range
+
+# Recorded long runs: gain, op, stb, kick, startup and cm at the crossings of the ranges, on the extracted core
 crossings: all
 	python3 benches/crossings.py --jobs 2
 

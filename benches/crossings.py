@@ -3,96 +3,77 @@
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+FOLDER = ROOT / "build" / "crossings"
 
-# process, temperature, supply, resistors, capacitors
+# process, temperature, supply, resistors and capacitors; slow transistors with fast passives
+# at 85 C and 1.08 V is a sign-off corner (ss_hot_bcs) and runs in CI
 CASES = {
-    "slow_cold_high": ("ss", -40, 1.32, "wcs", "wcs"),
-    "fast_hot_low": ("ff", 85, 1.08, "bcs", "bcs"),
-    "slow_hot_bcs_passives": ("ss", 85, 1.08, "bcs", "bcs"),
-    "fast_cold_wcs_passives": ("ff", -40, 1.32, "wcs", "wcs"),
+    "slow_cold_high": ("ss", -40, 1.32, "wcs"),
+    "fast_hot_low": ("ff", 85, 1.08, "bcs"),
+    "fast_cold_wcs_passives": ("ff", -40, 1.32, "wcs"),
 }
-POSTS = {"gain": "benches/post/gain.py", "twotone": "benches/post/twotone.py",
-         "tone": "benches/post/tone.py", "noise": "benches/post/noise.py"}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIGURES = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+|nan|inf)(?=,|$)")
 
 
-def write_deck(bench, case, folder):
-    process, temp, vdd, res, cap = CASES[case]
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-
-    # Point the models at the kit and the includes at the project
-    text = text.replace("cornerMOSlv.lib mos_tt", f"{MODELS}/cornerMOSlv.lib mos_{process}")
-    text = text.replace("cornerRES.lib res_typ", f"{MODELS}/cornerRES.lib res_{res}")
-    text = text.replace("cornerCAP.lib cap_typ", f"{MODELS}/cornerCAP.lib cap_{cap}")
-    text = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {(ROOT / 'benches' / m.group(1)).resolve()}",
-                  text, flags=re.M)
-    text, count = re.subn(r"^\.param vdd=1\.2", f".param vdd={vdd}", text, flags=re.M)
-    if count != 1:
-        raise SystemExit(f"{bench}: no '.param vdd=1.2' line to set the supply")
-    lines = text.splitlines()
-    lines.insert(1, f".lib {MODELS}/cornerMOShv.lib mos_{process}")
-    lines.insert(2, f".temp {temp}")
-    lines.insert(3, ".option seed=1")
-    # Load the kit's compiled models, one thread a run
-    init = (MODELS.parent / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(init + "set num_threads=1\n")
-
-    deck = folder / "run.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+def write_config():
+    # Add the crossings as corners of a copy of the sign-off configuration, so that the benches run
+    # on the same extracted core and blocks as the sign-off
+    text = (ROOT / "signoff" / "falmix.toml").read_text()
+    for name, (process, temp, vdd, passives) in CASES.items():
+        text += (f'\n[[corner]]\nname = "{name}"\nprocess = "{process}"\nvdd = {vdd}\ntemp = {temp}\n'
+                 f'res = "{passives}"\ncap = "{passives}"\nhbt = "{passives}"\nparams = {{vcm = 0.7}}\n')
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    config = FOLDER / "falmix.toml"
+    config.write_text(text)
+    return config
 
 
-def run(bench, case):
-    folder = ROOT / "build" / "crossings" / f"{case}-{bench}"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = write_deck(bench, case, folder)
+def run(config, bench, case):
+    vdd = CASES[case][2]
+    out = FOLDER / f"{case}-{bench}"
     print(f"running {bench} at {case}", flush=True)
-    environment = {**os.environ, "PDK_ROOT": str(MODELS.parents[3]), "PDK": "ihp-sg13g2"}
-    log = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                         env=environment)
-    output = log.stdout
-    if log.returncode != 0:
-        return bench, case, None, f"ngspice exited with {log.returncode}"
-    if bench in POSTS:
-        post = subprocess.run([sys.executable, str(ROOT / POSTS[bench])], cwd=ROOT, capture_output=True,
-                              text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
-        if post.returncode != 0:
-            return bench, case, None, f"post exited with {post.returncode}: {post.stderr.strip()[-200:]}"
-        output += post.stdout
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    (folder / "figures.txt").write_text("".join(f"{k} = {v}\n" for k, v in figures.items()))
-    return bench, case, figures, None
+
+    # Nominal IREF and VCM only, one core a run
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", case, "--samples", "0",
+               "-j", "1", "--at", f"vdd={vdd}", "--at", "iref=20e-6", "--at", "vcm=0.7", "--out", str(out)]
+    log = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(log.stdout + log.stderr)
+    lines = [line for line in log.stdout.splitlines() if line.startswith(f"{bench} {case}")]
+    if len(lines) != 1:
+        return bench, case, None, f"{len(lines)} result lines, see {out / 'sim.log'}"
+    figures = dict(FIGURES.findall(lines[0].partition(": ")[2].replace(", ", ",")))
+    if not figures:
+        return bench, case, None, lines[0].partition(": ")[2][:200]
+    return bench, case, {name: float(value) for name, value in figures.items()}, None
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--benches", default="gain,op,stb,kick")
+    parser.add_argument("--benches", default="gain,op,stb,kick,startup,cm")
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
+    config = write_config()
     jobs = [(b, c) for c in args.cases.split(",") for b in args.benches.split(",")]
 
     # Run every bench at every crossing, one ngspice thread each
     failed = False
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for bench, case, figures, error in pool.map(lambda job: run(*job), jobs):
+        for bench, case, figures, error in pool.map(lambda job: run(config, *job), jobs):
             if error:
                 failed = True
                 print(f"{case} {bench}: FAILED, {error}", flush=True)
             else:
                 print(f"{case} {bench}: " + ", ".join(f"{k}={v:.4g}" for k, v in figures.items()), flush=True)
+                (FOLDER / f"{case}-{bench}" / "figures.txt").write_text(
+                    "".join(f"{k} = {v}\n" for k, v in figures.items()))
     return 1 if failed else 0
 
 

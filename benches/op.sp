@@ -4,6 +4,7 @@ falmix operating point at the LO crossing
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vcm=0.7 iref=20u
+.csparam vcm={vcm}
 .include ../build/spice/core.spice
 .include ../build/xschem/rfin.spice
 .include ../build/xschem/lobuf.spice
@@ -30,8 +31,12 @@ let ota = min(min(ota_n, ota_p), ota_tail)
 let margin = min(load, ota) * 1e3
 let vctrl = v(xdut.VCTRL)
 let ifcm = (v(IFP) + v(IFN)) / 2
+let ifcm_error = (ifcm - vcm) * 1e3
+let pmos_ua = min(@n.xloadcopy.xmpp.nsg13_lv_pmos[ids], @n.xloadcopy.xmpn.nsg13_lv_pmos[ids]) * 1e6
 echo "vctrl_v = $&vctrl"
 echo "if_cm_v = $&ifcm"
+echo "if_cm_error_mv = $&ifcm_error"
+echo "load_pmos_ua = $&pmos_ua"
 echo "load_pmos_margin_v = $&load"
 echo "ota_out_margin_v = $&ota_n"
 echo "ota_mirror_margin_v = $&ota_p"
