@@ -13,7 +13,7 @@ set qdum_nf 4
 set pm_w 1260;   set pm_l 0.3;    set pm_nf 126
 set rl_kind rsil; set rl_w 2;     set rl_l 214;   set rl_seg 4
 set rs_kind rppd; set rs_w 20;    set rs_l 1.27;  set rs_seg 1
-set rd_kind rppd; set rd_w 2;     set rd_l 32;    set rd_seg 2
+set rd_kind rppd; set rd_w 2;     set rd_l 40;    set rd_seg 2
 set tr_w 1.0;    set tr_l 10.1
 set tp_wf 4;     set tp_l 0.13
 set inv_pw 1;    set inv_nw 0.5;  set inv_l 0.13

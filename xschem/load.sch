@@ -175,7 +175,7 @@ C {lab_pin.sym} 1120 -810 0 0 {name=l121 lab=GP4}
 C {lab_pin.sym} 1080 -780 0 0 {name=l122 lab=TRIM4}
 C {lab_pin.sym} 1120 -750 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1120 -780 0 0 {name=l124 lab=VSS}
-T {R_D, 4.2 kohm, sets the differential gain} 600 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RD w=2u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R_D, 5.2 kohm, sets the differential gain, 6 dB at ss with bcs passives and 18 uA of IREF} 600 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RD w=2u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l125 lab=IFP}
 C {lab_pin.sym} 600 230 0 0 {name=l126 lab=IFN}
