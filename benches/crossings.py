@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "crossings"
@@ -18,6 +19,7 @@ CASES = {
     "fast_hot_low": ("ff", 85, 1.08, "bcs"),
     "fast_cold_wcs_passives": ("ff", -40, 1.32, "wcs"),
 }
+PRINT = threading.Lock()
 FIGURES = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+|nan|inf)(?=,|$)")
 
 
@@ -37,7 +39,8 @@ def write_config():
 def run(config, bench, case):
     vdd = CASES[case][2]
     out = FOLDER / f"{case}-{bench}"
-    print(f"running {bench} at {case}", flush=True)
+    with PRINT:
+        print(f"running {bench} at {case}", flush=True)
 
     # Nominal IREF and VCM only, one core a run
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", case, "--samples", "0",
@@ -67,11 +70,12 @@ def main():
     failed = False
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for bench, case, figures, error in pool.map(lambda job: run(config, *job), jobs):
-            if error:
-                failed = True
-                print(f"{case} {bench}: FAILED, {error}", flush=True)
-            else:
-                print(f"{case} {bench}: " + ", ".join(f"{k}={v:.4g}" for k, v in figures.items()), flush=True)
+            with PRINT:
+                if error:
+                    failed = True
+                    print(f"{case} {bench}: FAILED, {error}", flush=True)
+                else:
+                    print(f"{case} {bench}: " + ", ".join(f"{k}={v:.4g}" for k, v in figures.items()), flush=True)
                 (FOLDER / f"{case}-{bench}" / "figures.txt").write_text(
                     "".join(f"{k} = {v}\n" for k, v in figures.items()))
     return 1 if failed else 0
