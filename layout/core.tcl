@@ -466,7 +466,8 @@ set xbridge [expr {[lindex $inner 0 0] - $gm_h * [mos_pitch $gm_l] / 2.0 - 0.66 
 lassign [bus aVSS] yvss wvss
 set ybridge [expr {$yvss + $wvss/2.0 + 0.5}]
 rect metal3 [expr {-$xbridge}] [expr {$ybridge - 0.3}] $xbridge [expr {$ybridge + 0.3}]
-rect metal3 -0.3 0 0.3 $ybridge
+set wsense 0.6
+rect metal3 [expr {-$wsense/2.0}] 0 [expr {$wsense/2.0}] $ybridge
 
 # Open the X-node channel: gm and PDHC drains below, quad sources, gates and ties above
 channel {{bXPg 1.0} {bXNg 1.0} {bXPq 1.0} {bXNq 1.0} {bLOQP 0.8} {bLOQN 0.8} {bVSS 0.8}}
@@ -528,7 +529,7 @@ foreach {net xa xb} [list IFP [expr {-$xi1}] $xi2 IFN [expr {-$xi2}] $xi1] {
 }
 
 # Open the channel below the trim row
-channel {{dSP 2.0} {dSN 2.0} {dVDD 1.0} {dVSS 0.8} {dGP0 0.8} {dGP1 0.8} {dGP2 0.8} {dGP3 0.8} {dGP4 0.8}}
+channel {{dSP 3.0} {dSN 3.0} {dVDD 1.0} {dVSS 0.8} {dGP0 0.8} {dGP1 0.8} {dGP2 0.8} {dGP3 0.8} {dGP4 0.8}}
 
 # Place row 4: trim PMOS mirrored about the centre, the code inverters to their left
 lassign [mos_size $inv_pw $inv_l 1] ipx ipy
@@ -621,11 +622,11 @@ foreach d {RL TR RS RS TR RL} x $rowx {
             foreach xh [list $xif $xvdd] { rect metal1 [expr {$xh - $rl_w/2.0 + 0.02}] [expr {$yhead - 0.55}] [expr {$xh + $rl_w/2.0 - 0.02}] [expr {$yhead + 0.45}] }
             set hx0 [expr {$rl_w/2.0 - 0.12}]
             lappend rl_if_cuts [cuts via1 [expr {$xif - $hx0}] [expr {$yhead - 0.45}] [expr {$xif + $hx0}] [expr {$yhead + 0.35}]]
-            lappend rl_if_cuts [stack [expr {$xif - $hx0}] [expr {$yhead - 0.5}] [expr {$xif + $hx0}] [expr {$yhead + 0.5}] 2 5]
+            lappend rl_if_cuts [stack [expr {$xif - $hx0}] [expr {$yhead - 1.8}] [expr {$xif + $hx0}] [expr {$yhead + 0.5}] 2 5]
             lappend rl_vdd_cuts [cuts via1 [expr {$xvdd - $hx0}] [expr {$yhead - 0.45}] [expr {$xvdd + $hx0}] [expr {$yhead + 0.35}]]
-            lappend rl_vdd_cuts [stack [expr {$xvdd - $hx0}] [expr {$yhead - 0.5}] [expr {$xvdd + $hx0}] [expr {$yhead + 0.5}] 2 5]
-            lappend rl_vdd_cuts [cuts via5 [expr {$xvdd - $hx0}] [expr {$yhead - 0.5}] [expr {$xvdd + $hx0}] [expr {$yhead + 0.5}]]
-            feed "R_L$side to IF$side" $i_rl $xif [expr {$yhead + 0.5}] cIF${side}l $rl_w
+            lappend rl_vdd_cuts [stack [expr {$xvdd - $hx0}] [expr {$yhead - 1.8}] [expr {$xvdd + $hx0}] [expr {$yhead + 0.5}] 2 5]
+            lappend rl_vdd_cuts [cuts via5 [expr {$xvdd - $hx0}] [expr {$yhead - 1.8}] [expr {$xvdd + $hx0}] [expr {$yhead + 0.5}]]
+            feed "R_L$side to IF$side" $i_rl $xif [expr {$yhead + 0.5}] cIF${side}l 4.0
 
             # Ring the rsil with a substrate tap outside its EXTBlock, tied from both lower corners
             lassign [tapring [expr {$x - $wx/2.0}] [expr {$yc - $wy/2.0}] [expr {$x + $wx/2.0}] [expr {$yc + $wy/2.0}] [expr {$rlring - 0.4}]] ra rb rc rd
@@ -654,8 +655,9 @@ foreach d {RL TR RS RS TR RL} x $rowx {
             # Feed S from the strap's inner end down to its bus in the load channel
             set xs0 [expr {$x - $out * ($hx - 0.1)}]
             set xs1 [expr {$xs0 + $out * 3.0}]
-            lappend rs_sp_cuts [stack [expr {min($xs0, $xs1)}] [expr {$yhead - 0.9}] [expr {max($xs0, $xs1)}] [expr {$yhead + 0.02}] 2 5]
-            feed "S$side from R_S" $i_pm [expr {($xs0 + $xs1) / 2.0}] [expr {$yhead - 0.9}] dS$side 3.0
+            lappend rs_sp_cuts [stack [expr {min($xs0, $xs1)}] [expr {$yhead - 1.6}] [expr {max($xs0, $xs1)}] [expr {$yhead + 0.02}] 2 5]
+            feed "S$side from R_S" $i_pm [expr {($xs0 + $xs1) / 2.0}] [expr {$yhead - 1.6}] dS$side 3.0
+            set sfeed [expr {$yhead - 1.6 - [lindex [bus dS$side] 0]}]
             set rsx_$side $x
         }
         TR {
@@ -785,20 +787,24 @@ check "gm half plate via3" [expr {$i_gm / 2.0}] via3 $n3
 check "gm ground via4" [expr {2 * $i_gm}] via4 $vss_v4
 check "gm ground TopVia1" [expr {2 * $i_gm}] via5 $vss_v5
 check "gm ground bus (Metal4)" [expr {$i_gm}] metal4 $wvss
-check "gm drain strip" $strip via1 1
-check "quad strip" [expr {$i_switch / $qd_nf * 2.0}] via1 1
-check "PMOS strip" [expr {$i_pm / $pm_nf * 2.0}] via1 1
+check "gm drain strip, each level" $strip via1 1
+check "quad strip, each level" [expr {$i_switch / $qd_nf * 2.0}] via1 1
+check "PMOS strip, each level" [expr {$i_pm / $pm_nf * 2.0}] via1 1
 check "X bus (Metal4)" $i_gm metal4 1.0
 check "IF bus (Metal4)" [expr {$i_rl + $i_pm}] metal4 1.0
-check "S bus (Metal4)" $i_pm metal4 2.0
+check "S bus (Metal4)" $i_pm metal4 3.0
 check "R_L head contacts" $i_rl contact [ncut contact [expr {$rl_w - 0.2}] 0.16]
-check "R_L IF head vias" $i_rl via1 [tcl::mathfunc::min {*}$rl_if_cuts]
-check "R_L VDD head vias" $i_rl via1 [tcl::mathfunc::min {*}[lrange $rl_vdd_cuts 0 1]]
-check "R_L VDD TopVia1" $i_rl via5 [lindex $rl_vdd_cuts 2]
+check "R_L IF head Via1" $i_rl via1 [lindex $rl_if_cuts 0]
+check "R_L IF head Via2 to Via4" $i_rl via2 [lindex $rl_if_cuts 1]
+check "R_L VDD head Via1" $i_rl via1 [lindex $rl_vdd_cuts 0]
+check "R_L VDD head Via2 to Via4" $i_rl via2 [lindex $rl_vdd_cuts 1]
+check "R_L VDD head TopVia1" $i_rl via5 [lindex $rl_vdd_cuts 2]
 check "R_S head contacts" $i_pm contact [ncut contact [expr {$rs_w - 0.2}] 0.16]
-check "R_S VDD head vias" $i_pm via1 [tcl::mathfunc::min {*}[lrange $rs_vdd_cuts 0 1]]
-check "R_S VDD TopVia1" $i_pm via5 [lindex $rs_vdd_cuts 2]
-check "R_S S head vias" $i_pm via1 [tcl::mathfunc::min {*}$rs_sp_cuts]
+check "R_S VDD head Via1" $i_pm via1 [lindex $rs_vdd_cuts 0]
+check "R_S VDD head Via2 to Via4" $i_pm via2 [lindex $rs_vdd_cuts 1]
+check "R_S VDD head TopVia1" $i_pm via5 [lindex $rs_vdd_cuts 2]
+check "R_S S head Via1" $i_pm via1 [lindex $rs_sp_cuts 0]
+check "S feed Via2 to Via4" $i_pm via2 [lindex $rs_sp_cuts 1]
 check "VDD band (TopMetal1)" $i_vdd metal6 [expr {$vb1 - $vb0}]
 puts "core: current paths at 85 C against the process specification, section 2.15 (105 C)"
 foreach c $checks { puts $c }
@@ -829,8 +835,14 @@ if {$r_gnd > $r_gnd_max} { incr failures }
 set r_band [expr {$r_sheet(metal6) * $cellx1 / ($vb1 - $vb0)}]
 set r_rl [expr {$r_band + $r_cut(via5) / [lindex $rl_vdd_cuts 2] + 3 * $r_cut(via2) / [lindex $rl_vdd_cuts 1] + $r_cut(via1) / [lindex $rl_vdd_cuts 0]}]
 set r_rs [expr {$r_sheet(metal6) * 12.0 / ($vb1 - $vb0) + $r_cut(via5) / [lindex $rs_vdd_cuts 2] + 3 * $r_cut(via2) / [lindex $rs_vdd_cuts 1] + $r_cut(via1) / [lindex $rs_vdd_cuts 0]}]
-set r_s [expr {$r_cut(via1) / [lindex $rs_sp_cuts 0] + 3 * $r_cut(via2) / [lindex $rs_sp_cuts 1]}]
-puts [format "core: VDD to each R_L head %.3f ohm, to each R_S head %.3f ohm; R_S S head to its strap %.3f ohm" $r_rl $r_rs $r_s]
+puts [format "core: VDD from the band's centre to each R_L head %.2f ohm, to each R_S head %.2f ohm" $r_rl $r_rs]
+
+# Estimate the S feed from R_S's strap to the middle of the outer PMOS halves, and R_L's IF feed
+set xa [expr {$pmx * 1.5 + 5.0 + $rdx / 2.0}]
+set r_s [expr {3 * $r_cut(via2) / [lindex $rs_sp_cuts 1] + $r_sheet(metal5) * $sfeed / 3.0 + $r_sheet(metal4) * $xa / 3.0 / 2.0}]
+set r_if [expr {$r_cut(via1) / [lindex $rl_if_cuts 0] + 3 * $r_cut(via2) / [lindex $rl_if_cuts 1] + $r_sheet(metal5) * ($yhead - [lindex [bus cIFPl] 0]) / 4.0}]
+set r_sense [expr {$r_sheet(metal3) * $ybridge / $wsense}]
+puts [format "core: S strap to the PMOS sources %.2f ohm, R_L head to its IF bus %.2f ohm, gm sense wire %.2f ohm" $r_s $r_if $r_sense]
 puts "core: $ties guard and tap ring ties to VSS"
 
 # Write the layout

@@ -4,7 +4,7 @@
 
 * RF input and core
 xrfin RFP RFN GP GN VB VSS rfin
-xcore VDD VSS GP GN VBA LOQP LOQN IFP IFN VCTRL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 core
+xcore VDD VSS GP GN VBA LOQP LOQN IFP IFN VCTRL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GMSENSE core
 
 * LO buffer
 xlobuf VDD VSS LOP LON LOQP LOQN VLB VQG NBLO lobuf
@@ -13,5 +13,5 @@ xlobuf VDD VSS LOP LON LOQP LOQN VLB VQG NBLO lobuf
 xcmfb VDD VSS IFP IFN VCM VCTRL NBOTA cmfb
 
 * Bias from IREF
-xbias VDD VSS IREF VB VQG VLB VBA NBLO NBOTA bias
+xbias VDD VSS IREF VB VQG VLB VBA NBLO NBOTA GMSENSE bias
 .ends falmix

@@ -126,10 +126,10 @@ def test_leakage_is_weighted_by_the_common_mode_current():
 
 TOP = """.subckt falmix VDD VSS RFP RFN LOP LON IFP IFN IREF VCM T4 T3 T2 T1 T0
 xrfin RFP RFN GP GN VB VSS rfin
-xcore VDD VSS GP GN VBA LOQP LOQN IFP IFN VCTRL T4 T3 T2 T1 T0 core
+xcore VDD VSS GP GN VBA LOQP LOQN IFP IFN VCTRL T4 T3 T2 T1 T0 GMSENSE core
 xlobuf VDD VSS LOP LON LOQP LOQN VLB VQG NBLO lobuf
 xcmfb VDD VSS IFP IFN VCM VCTRL NBOTA cmfb
-xbias VDD VSS IREF VB VQG VLB VBA NBLO NBOTA bias
+xbias VDD VSS IREF VB VQG VLB VBA NBLO NBOTA GMSENSE bias
 .ends falmix
 """
 
@@ -137,7 +137,7 @@ xbias VDD VSS IREF VB VQG VLB VBA NBLO NBOTA bias
 def test_split_top_opens_the_loop_and_the_lo_path_only():
     lines = split_top(TOP).splitlines()[1:]
     assert [line.split()[0] for line in lines] == ["xrfin", "xcore", "xlobuf", "xcmfb", "xbias"]
-    assert lines[1] == "xcore VDD 0 GP GN VBA LOQP LOQN IFP IFN VCTRL T4 T3 T2 T1 T0 core"
+    assert lines[1] == "xcore VDD 0 GP GN VBA LOQP LOQN IFP IFN VCTRL T4 T3 T2 T1 T0 GMSENSE core"
     assert lines[2] == "xlobuf VDD 0 LOP LON LOBP LOBN VLB VQG NBLO lobuf"
     assert lines[3] == "xcmfb VDD 0 IFP IFN VCM VCTRLA NBOTA cmfb"
 

@@ -16,6 +16,7 @@ C {opin.sym} -400 -100 0 0 {name=p6 lab=VLB}
 C {opin.sym} -400 -80 0 0 {name=p7 lab=VBA}
 C {opin.sym} -400 -60 0 0 {name=p8 lab=NBLO}
 C {opin.sym} -400 -40 0 0 {name=p9 lab=NBOTA}
+C {iopin.sym} -400 -20 0 0 {name=p10 lab=GMSENSE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=NR}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=VSS}
@@ -60,10 +61,10 @@ C {lab_pin.sym} 820 300 0 1 {name=l28 lab=VSS}
 T {cascode at low density, holds the replica drain near V_X = 0.35 V} 860 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MR1 l=0.2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=l29 lab=XR}
-C {lab_pin.sym} 1620 330 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 1620 330 0 1 {name=l30 lab=GMSENSE}
 C {lab_pin.sym} 1580 300 0 0 {name=l31 lab=VB}
 C {lab_pin.sym} 1620 300 0 1 {name=l32 lab=VSS}
-T {one gm finger, 1:12 of a 1.5 mA side} 1660 350 0 0 0.2 0.2 {}
+T {one gm finger, 1:12 of a 1.5 mA side, source on gm's sensed ground} 1660 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MP2 l=2u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 330 0 1 {name=l33 lab=VQG}
 C {lab_pin.sym} 2420 270 0 1 {name=l34 lab=VDD}

@@ -38,5 +38,8 @@ T {NBLO} 75 75 0 1 0.2 0.2 {}
 B 5 97.5 117.5 102.5 122.5 {name=NBOTA dir=out}
 L 4 80 120 100 120 {}
 T {NBOTA} 75 115 0 1 0.2 0.2 {}
+B 5 97.5 157.5 102.5 162.5 {name=GMSENSE dir=inout}
+L 4 80 160 100 160 {}
+T {GMSENSE} 75 155 0 1 0.2 0.2 {}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} -40 10 0 0 0.2 0.2 {}

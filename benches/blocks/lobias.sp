@@ -18,7 +18,7 @@ Vssl vssl 0 0
 * Feed the reference from the bias rail
 Iref vddb iref 20u
 
-xbias vddb 0 iref vb vqg vlb vba nblo nbota bias
+xbias vddb 0 iref vb vqg vlb vba nblo nbota 0 bias
 xlobuf vddl vssl lop lon loqp loqn vlb vqg nblo lobuf
 
 * Drive 0 dBm from 2 x 50 ohm

@@ -20,7 +20,7 @@ rf path pdhc comparison bench
 * RF path with the PDHC coupled to the opposite X nodes
 .subckt path_coupled VDD RFP RFN LOP LON IFP IFN
 iref VDD IREF 20u
-xbias VDD 0 IREF VB VQG VLB VBA NBLO NBOTA bias
+xbias VDD 0 IREF VB VQG VLB VBA NBLO NBOTA 0 bias
 xrfin RFP RFN GP GN VB 0 rfin
 xgm GP GN XP XN 0 gm
 xpdhc XP XN VBA 0 pdhc
@@ -31,7 +31,7 @@ xquad XP XN LOQP LOQN IFP IFN 0 quad
 * The same path with the PDHC gates held at VBA
 .subckt path_held VDD RFP RFN LOP LON IFP IFN
 iref VDD IREF 20u
-xbias VDD 0 IREF VB VQG VLB VBA NBLO NBOTA bias
+xbias VDD 0 IREF VB VQG VLB VBA NBLO NBOTA 0 bias
 xrfin RFP RFN GP GN VB 0 rfin
 xgm GP GN XP XN 0 gm
 xpdhc XP XN VBA 0 pdhc_held
