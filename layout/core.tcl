@@ -52,9 +52,9 @@ load core -force
 set devices {}
 set drops {}
 set buses {}
-set straps {}
 set checks {}
 set failures 0
+set ties 0
 set ytop 0
 
 # Paint a rectangle or a centred pad, in microns
@@ -137,9 +137,9 @@ proc place {name gen x y args} {
     return [list $wx $wy]
 }
 
-# Request a single-cut M3 drop from x y to a named bus, up or down.
-# From Metal1 the Metal2 pad and the drop start lie outward, clear of the device's bars.
-proc drop {bus x y dir {from m2}} {
+# Request an M3 drop from x y to a named bus, up or down, with one cut a level (two with a pad
+# h um tall). From Metal1 the Metal2 pad and the drop start lie outward, clear of the device's bars.
+proc drop {bus x y dir {from m2} {h 0.3}} {
     global drops
     set s [expr {$dir eq "up" ? 1 : -1}]
     switch $from {
@@ -148,7 +148,7 @@ proc drop {bus x y dir {from m2}} {
             rect metal2 [expr {$x - 0.15}] [expr {$y - $s * 0.105}] [expr {$x + 0.15}] [expr {$y + $s * 0.5}]
             lappend drops [list $bus $x [expr {$y + $s * 0.3}] $dir via2]
         }
-        m2 { lappend drops [list $bus $x $y $dir via2] }
+        m2 { lappend drops [list $bus $x $y $dir via2 $h] }
         m4 { lappend drops [list $bus $x $y $dir via3] }
     }
 }
@@ -223,8 +223,8 @@ proc mos_size {wf l nf} { list [expr {$nf * [mos_pitch $l] + 1.94}] [expr {$wf +
 # and ring is {net dir bus}. A set on the ring's net is joined to the ring ties in Metal2.
 # With plate set, the strips going down are joined by a source plate (Via1 columns, a Metal2 and
 # a Metal3 plate with Via2 and Via3 arrays) that runs to their bus around the gate drops; the
-# result is the cut count of each level.
-proc mos {name type wf l nf x y even odd gate ring {plate 0}} {
+# result is the cut count of each level. ncuts sets the cuts a level of each strip's drop.
+proc mos {name type wf l nf x y even odd gate ring {plate 0} {ncuts 1}} {
     global drops
     set p [mos_pitch $l]
     place $name sg13_lv_$type $x $y w $wf l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
@@ -276,8 +276,9 @@ proc mos {name type wf l nf x y even odd gate ring {plate 0}} {
             if {$platehere} {
                 lappend result [cuts via1 [expr {$sx - 0.1}] [expr {$y - $wf / 2.0 + 0.2}] [expr {$sx + 0.1}] [expr {$y - 0.25}]]
             } else {
-                pad via1 $sx [expr {$yv eq {} ? $yb : $yv}] 0.26 0.29
-                if {"$dir:$i" ni $blocked} { lappend todo [list $sbus $sx $yb $dir] }
+                set h [lindex {0 0.3 0.7 1.1} $ncuts]
+                pad via1 $sx [expr {$yv eq {} ? $yb : $yv}] 0.26 [expr {max($h, 0.29)}]
+                if {"$dir:$i" ni $blocked} { lappend todo [list $sbus $sx $yb $dir m2 $h] }
             }
             set xb [expr {$sx + 0.15}]
         }
@@ -289,7 +290,8 @@ proc mos {name type wf l nf x y even odd gate ring {plate 0}} {
             set result [list [tcl::mathfunc::min {*}$result]]
             lappend result [plate $sbus [expr {$xa - 0.15}] [expr {$y - $wf / 2.0 + 0.15}] [expr {$xb + 0.15}] [expr {$y - 0.15}] $gates]
         } else {
-            rect metal2 $xa [expr {$yb - 0.25}] $xb [expr {$yb + 0.25}]
+            set hb [lindex {0 0.25 0.45 0.65} $ncuts]
+            rect metal2 $xa [expr {$yb - $hb}] $xb [expr {$yb + $hb}]
         }
     }
     foreach t $todo { drop {*}$t }
@@ -447,7 +449,7 @@ foreach d $order x [xs $widths 1.5] {
         pdB { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down aVSS} {XN up bXNg} [list GAN down aGAN $pd_g] {VSS down aVSS} }
         pdr {
             set g [expr {$side eq "P" ? "aGAP" : "aGAN"}]
-            chain pdr$side rppd $pdr_w [expr {double($pdr_l) / $pdr_seg}] $pdr_seg $x [expr {$y1 + $pry/2}] $g aVBA aVSS down
+            incr ties [chain pdr$side rppd $pdr_w [expr {double($pdr_l) / $pdr_seg}] $pdr_seg $x [expr {$y1 + $pry/2}] $g aVBA aVSS down]
         }
         cap {
             # Each capacitor couples the opposite X node into its own side's gate
@@ -516,7 +518,7 @@ foreach d {A B R B A} x [xs [list $pmx $pmx $rdx $pmx $pmx] 2.5] {
     switch $d {
         A { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SP up dSP} {IFP down cIFPl} [list VCTRL down cVCTRL $pm_g] {SP up dSP} }
         B { mos load$k pmos $pm_wf $pm_l $pm_h $x $y3 {SN up dSN} {IFN down cIFNl} [list VCTRL down cVCTRL $pm_g] {SN up dSN} }
-        R { if {$rd_w > 0} { chain rd $rd_kind $rd_w [expr {double($rd_l) / $rd_seg}] $rd_seg $x $y3 cIFPl cIFNl cVSS down } }
+        R { if {$rd_w > 0} { incr ties [chain rd $rd_kind $rd_w [expr {double($rd_l) / $rd_seg}] $rd_seg $x $y3 cIFPl cIFNl cVSS down] } }
     }
 }
 set ytop [expr {$y3 + $row3/2 + 0.6}]
@@ -528,10 +530,14 @@ foreach {net xa xb} [list IFP [expr {-$xi1}] $xi2 IFN [expr {-$xi2}] $xi1] {
     foreach xj [list $xa $xb] { strap "$net join at [format %.1f $xj]" [expr {$i_rl + $i_pm}] $xj c${net}q c${net}l 1.6 }
 }
 
-# Open the channel below the trim row
-channel {{dSP 3.0} {dSN 3.0} {dVDD 1.0} {dVSS 0.8} {dGP0 0.8} {dGP1 0.8} {dGP2 0.8} {dGP3 0.8} {dGP4 0.8}}
+# Open the channel below the trim row. S runs to the outer load halves and SN to the inner ones,
+# so the S buses' widths follow those distances from the centre line: both halves then see the
+# same source wiring.
+channel {{dSP 3.4} {dSN 1.2} {dVDD 1.4} {dVSS 0.8} {dGP0 0.8} {dGP1 0.8} {dGP2 0.8} {dGP3 0.8} {dGP4 0.8}}
 
-# Place row 4: trim PMOS mirrored about the centre, the code inverters to their left
+# Place row 4: trim PMOS mirrored about the centre, the code inverters to their left. The
+# switches' strips drop with two cuts a level and the two largest bits with three, which brings
+# each bit's wiring near its share of the branch resistance.
 lassign [mos_size $inv_pw $inv_l 1] ipx ipy
 lassign [mos_size $inv_nw $inv_l 1] inx iny
 set order {}
@@ -551,14 +557,15 @@ set tpy [lindex [mos_size $tp_wf $tp_l 1] 1]
 set y4 [expr {$ytop + 0.6 + $tpy/2}]
 foreach d $order x $xpos {
     set b [string index $d end]
+    if {[string match TN* $d]} { set xtrim_$b $x }
     switch -glob $d {
         IP* { mos inv_p$b pmos $inv_pw $inv_l 1 $x $y4 [list GP$b down dGP$b] {VDD down dVDD} [list TRIM$b up eTRIM$b 0] {VDD down dVDD} }
         IN* { mos inv_n$b nmos $inv_nw $inv_l 1 $x $y4 [list GP$b down dGP$b] {VSS down dVSS} [list TRIM$b up eTRIM$b 0] {VSS down dVSS} }
-        TP* { mos trim_p$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down dVDD} [list TP$b up eTP${b}lo] [list GP$b down dGP$b 0] {VDD down dVDD} }
+        TP* { mos trim_p$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down dVDD} [list TP$b up eTP${b}lo] [list GP$b down dGP$b 0] {VDD down dVDD} 0 [expr {$b < 3 ? 2 : 3}] }
         TN* {
             # Hold the IFN-side switches at code 15
             set g [expr {$b == 4 ? "VDD" : "VSS"}]
-            mos trim_n$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down dVDD} [list TN$b up eTN${b}lo] [list $g down d$g 0] {VDD down dVDD}
+            mos trim_n$b pmos $tp_wf $tp_l [expr {1 << $b}] $x $y4 {VDD down dVDD} [list TN$b up eTN${b}lo] [list $g down d$g 0] {VDD down dVDD} 0 [expr {$b < 3 ? 2 : 3}]
         }
     }
 }
@@ -566,39 +573,46 @@ set ytop [expr {$y4 + $tpy/2 + 0.6}]
 
 # Open the channel below the resistors: trim drains and code pins below, ring ties and the
 # trim arrays' taps above
+# The taps' wiring is shared by all units of a bit, so its bus and join widen with the bit's
+# weight to keep the binary ratio: 16 units share bit 4's.
+set tapw {0.8 0.8 0.8 1.2 1.6}
+set joinw {1.2 1.2 1.2 2.0 3.0}
 set names {}
-foreach b {0 1 2 3 4} { lappend names [list eTP${b}lo 0.8] }
-foreach b {0 1 2 3 4} { lappend names [list eTN${b}lo 0.8] }
+foreach b {0 1 2 3 4} { lappend names [list eTP${b}lo [lindex $tapw $b]] }
+foreach b {0 1 2 3 4} { lappend names [list eTN${b}lo [lindex $tapw $b]] }
 foreach b {0 1 2 3 4} { lappend names [list eTRIM$b 0.8] }
 lappend names {eVSS 0.8}
-foreach b {0 1 2 3 4} { lappend names [list eTP${b}hi 0.8] }
-foreach b {0 1 2 3 4} { lappend names [list eTN${b}hi 0.8] }
+foreach b {0 1 2 3 4} { lappend names [list eTP${b}hi [lindex $tapw $b]] }
+foreach b {0 1 2 3 4} { lappend names [list eTN${b}hi [lindex $tapw $b]] }
 channel $names
 
-# Join the two copies of each trim tap, P bits left of centre and N bits at their mirror places
-foreach b {0 1 2 3 4} {
-    set xt [expr {8.0 + 1.2 * $b}]
-    strap "TP$b join" $i_trim [expr {-$xt}] eTP${b}lo eTP${b}hi 0.6
-    strap "TN$b join" $i_trim $xt eTN${b}lo eTN${b}hi 0.6
-}
-
-# Place row 5: R_L, trim arrays and R_S, mirrored, with every bottom head on one line.
-# Each trim array interleaves its bits symmetrically about its centre, in units of the least
-# significant bit, with the tap end at the top and the S end on R_S's bottom strap.
+# Size row 5: R_L with its tap ring, trim arrays and R_S. Each trim array interleaves its bits
+# symmetrically about its centre, in units of the least significant bit.
 set bits {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
 set rlseg [expr {double($rl_l) / $rl_seg}]
 lassign [res_size $rl_kind $rl_w $rlseg $rl_seg] rlx rly
 lassign [res_size $rs_kind $rs_w [expr {double($rs_l) / $rs_seg}] $rs_seg] rsx rsy
 lassign [res_size rppd $tr_w $tr_l [llength $bits]] trx try
 set rlring 2.4
-set yhead [expr {$ytop + 3.6}]
 set rowx [xs [list [expr {$rlx + 2 * $rlring}] $trx $rsx $rsx $trx [expr {$rlx + 2 * $rlring}]] 3.0]
+
+# Join the two copies of each trim tap halfway between its array and its switch, P bits left of
+# centre and N bits at their mirror places
+set xtr [expr {abs([lindex $rowx 1])}]
+foreach b {0 1 2 3 4} {
+    set xt [expr {($xtr + [set xtrim_$b]) / 2.0}]
+    strap "TP$b join" [expr {$i_trim * (1 << $b) / 31.0}] [expr {-$xt}] eTP${b}lo eTP${b}hi [lindex $joinw $b]
+    strap "TN$b join" [expr {$i_trim * (1 << $b) / 31.0}] $xt eTN${b}lo eTN${b}hi [lindex $joinw $b]
+}
+
+# Place row 5 mirrored, with every bottom head on one line. Each trim array has its tap end at
+# the top and its S end on R_S's bottom strap.
+set yhead [expr {$ytop + 3.6}]
 set vddband [list [expr {$yhead - 1.6}] [expr {$yhead + 3.4}]]
 set rs_vdd_cuts {}
 set rs_sp_cuts {}
 set rl_vdd_cuts {}
 set rl_if_cuts {}
-set ties 0
 foreach d {RL TR RS RS TR RL} x $rowx {
     set side [expr {$x < 0 ? "P" : "N"}]
     set out [expr {$side eq "P" ? -1 : 1}]
@@ -687,9 +701,9 @@ foreach d {RL TR RS RS TR RL} x $rowx {
 foreach side {P N} {
     set a [expr {min([set trx0_$side], [set rsx_$side] - $rs_w/2.0)}]
     set b [expr {max([set trx1_$side], [set rsx_$side] + $rs_w/2.0)}]
-    rect metal2 $a [expr {$yhead - 0.7}] $b [expr {$yhead + 0.15}]
+    rect metal2 $a [expr {$yhead - 1.6}] $b [expr {$yhead + 0.15}]
 }
-check "S strap (Metal2)" $i_pm metal2 0.85
+check "S strap (Metal2)" $i_pm metal2 1.75
 set ytop [expr {$yhead + max($rly, $rsy, $try) + 2 * $rlring}]
 
 # Carry VDD on a TopMetal1 band over the bottom heads, fed to the trim row's bus by straps
@@ -697,10 +711,9 @@ lassign $vddband vb0 vb1
 set cellx0 [expr {[lindex $rowx 0] - ($rlx + 2 * $rlring) / 2.0}]
 set cellx1 [expr {-$cellx0}]
 rect metal6 $cellx0 $vb0 $cellx1 $vb1
-set vdd_feed {}
 foreach xv {-16.0 16.0} {
-    lappend vdd_feed [feed "VDD to trim row at $xv" $i_trim $xv [expr {$vb0 + 0.6}] dVDD 1.6]
-    lappend vdd_feed [cuts via5 [expr {$xv - 0.62}] [expr {$vb0 + 0.3}] [expr {$xv + 0.62}] [expr {$vb0 + 1.6}]]
+    feed "VDD to trim row at $xv" $i_trim $xv [expr {$vb0 + 0.6}] dVDD 1.6
+    check "VDD to trim row at $xv TopVia1" $i_trim via5 [cuts via5 [expr {$xv - 0.62}] [expr {$vb0 + 0.3}] [expr {$xv + 0.62}] [expr {$vb0 + 1.6}]]
 }
 
 # Carry VSS on a TopMetal1 strap over gm's ground bus, with Via4 and TopVia1 arrays along it
@@ -711,12 +724,12 @@ set vss_v4 [cuts via4 [expr {-$xg + 0.06}] [expr {$yvss - $wvss/2.0 + 0.06}] [ex
 set vss_v5 [cuts via5 [expr {-$xg + 0.42}] [expr {$yvss - $wvss/2.0 + 0.42}] [expr {$xg - 0.42}] [expr {$yvss + $wvss/2.0 - 0.42}]]
 
 # Tie the upper VSS buses to gm's ground by Metal5 spines at both edges
-foreach xs [list [expr {$cellx0 - 2.0}] [expr {$cellx1 + 2.0}]] {
-    rect metal5 [expr {$xs - 0.5}] [lindex [bus aVSS] 0] [expr {$xs + 0.5}] [lindex [bus eVSS] 0]
+foreach xspine [list [expr {$cellx0 - 2.0}] [expr {$cellx1 + 2.0}]] {
+    rect metal5 [expr {$xspine - 0.5}] [lindex [bus aVSS] 0] [expr {$xspine + 0.5}] [lindex [bus eVSS] 0]
     foreach b {aVSS bVSS cVSS dVSS eVSS} {
         lassign [bus $b] yb wb
-        cuts via4 [expr {$xs - 0.44}] [expr {$yb - $wb/2.0 + 0.06}] [expr {$xs + 0.44}] [expr {$yb + $wb/2.0 - 0.06}]
-        widen $b [expr {$xs - 0.5}]; widen $b [expr {$xs + 0.5}]
+        cuts via4 [expr {$xspine - 0.44}] [expr {$yb - $wb/2.0 + 0.06}] [expr {$xspine + 0.44}] [expr {$yb + $wb/2.0 - 0.06}]
+        widen $b [expr {$xspine - 0.5}]; widen $b [expr {$xspine + 0.5}]
     }
 }
 
@@ -725,10 +738,11 @@ puts "core: routing [llength $drops] drops"
 # Resolve each drop to its named bus, which must lie in its direction
 set resolved {}
 foreach d $drops {
-    lassign $d name x y dir start
+    lassign $d name x y dir start h
+    if {$h eq {}} { set h 0.3 }
     lassign [bus $name] by bw
     if {($dir eq "up" && $by <= $y) || ($dir eq "down" && $by >= $y)} { error "bus $name is not $dir from $x $y" }
-    lappend resolved [list $x $y $start $by]
+    lappend resolved [list $x $y $start $by $h]
     widen $name $x
 }
 
@@ -741,10 +755,10 @@ dict for {name ab} $span {
 
 # Paint the drops
 foreach r $resolved {
-    lassign $r x y start by
-    pad $start $x $y 0.3 0.3
+    lassign $r x y start by h
+    pad $start $x $y 0.3 $h
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$by + 0.15}]
-    pad via3 $x $by 0.3 0.3
+    pad via3 $x $by 0.3 $h
 }
 
 # Label the signal ports at the left end of their first bus, the supplies on TopMetal1 and the
@@ -792,7 +806,7 @@ check "quad strip, each level" [expr {$i_switch / $qd_nf * 2.0}] via1 1
 check "PMOS strip, each level" [expr {$i_pm / $pm_nf * 2.0}] via1 1
 check "X bus (Metal4)" $i_gm metal4 1.0
 check "IF bus (Metal4)" [expr {$i_rl + $i_pm}] metal4 1.0
-check "S bus (Metal4)" $i_pm metal4 3.0
+check "S bus (Metal4)" $i_pm metal4 1.2
 check "R_L head contacts" $i_rl contact [ncut contact [expr {$rl_w - 0.2}] 0.16]
 check "R_L IF head Via1" $i_rl via1 [lindex $rl_if_cuts 0]
 check "R_L IF head Via2 to Via4" $i_rl via2 [lindex $rl_if_cuts 1]
@@ -839,11 +853,13 @@ puts [format "core: VDD from the band's centre to each R_L head %.2f ohm, to eac
 
 # Estimate the S feed from R_S's strap to the middle of the outer PMOS halves, and R_L's IF feed
 set xa [expr {$pmx * 1.5 + 5.0 + $rdx / 2.0}]
-set r_s [expr {3 * $r_cut(via2) / [lindex $rs_sp_cuts 1] + $r_sheet(metal5) * $sfeed / 3.0 + $r_sheet(metal4) * $xa / 3.0 / 2.0}]
+set xb [expr {$pmx * 0.5 + 2.5 + $rdx / 2.0}]
+set r_s [expr {3 * $r_cut(via2) / [lindex $rs_sp_cuts 1] + $r_sheet(metal5) * $sfeed / 3.0 + $r_sheet(metal4) * $xa / [lindex [bus dSP] 1] / 2.0}]
+set r_sn [expr {3 * $r_cut(via2) / [lindex $rs_sp_cuts 1] + $r_sheet(metal5) * $sfeed / 3.0 + $r_sheet(metal4) * $xb / [lindex [bus dSN] 1] / 2.0}]
 set r_if [expr {$r_cut(via1) / [lindex $rl_if_cuts 0] + 3 * $r_cut(via2) / [lindex $rl_if_cuts 1] + $r_sheet(metal5) * ($yhead - [lindex [bus cIFPl] 0]) / 4.0}]
 set r_sense [expr {$r_sheet(metal3) * $ybridge / $wsense}]
-puts [format "core: S strap to the PMOS sources %.2f ohm, R_L head to its IF bus %.2f ohm, gm sense wire %.2f ohm" $r_s $r_if $r_sense]
-puts "core: $ties guard and tap ring ties to VSS"
+puts [format "core: S strap to the middle of the PMOS halves %.2f ohm (SP) and %.2f ohm (SN), R_L head to its IF bus %.2f ohm, gm sense wire %.2f ohm" $r_s $r_sn $r_if $r_sense]
+puts "core: $ties ring ties to VSS, two on each rppd guard ring and each rsil tap ring"
 
 # Write the layout
 select top cell
