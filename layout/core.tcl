@@ -137,8 +137,8 @@ proc place {name gen x y args} {
     return [list $wx $wy]
 }
 
-# Request an M3 drop from x y to a named bus, up or down, with one cut a level (two with a pad
-# h um tall). From Metal1 the Metal2 pad and the drop start lie outward, clear of the device's bars.
+# Request an M3 drop from x y to a named bus, up or down, with the cuts a level that a pad h um
+# tall holds. From Metal1 the Metal2 pad and the drop start lie outward, clear of the device's bars.
 proc drop {bus x y dir {from m2} {h 0.3}} {
     global drops
     set s [expr {$dir eq "up" ? 1 : -1}]
@@ -225,7 +225,6 @@ proc mos_size {wf l nf} { list [expr {$nf * [mos_pitch $l] + 1.94}] [expr {$wf +
 # a Metal3 plate with Via2 and Via3 arrays) that runs to their bus around the gate drops; the
 # result is the cut count of each level. ncuts sets the cuts a level of each strip's drop.
 proc mos {name type wf l nf x y even odd gate ring {plate 0} {ncuts 1}} {
-    global drops
     set p [mos_pitch $l]
     place $name sg13_lv_$type $x $y w $wf l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0
     set x0 [expr {$x - $nf * $p / 2.0}]
