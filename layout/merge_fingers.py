@@ -75,6 +75,12 @@ def element(line):
         if len(fields) != 4:
             raise SystemExit(f"merge_fingers: cannot read '{line.strip()}'")
         return "float", [fields[1]], None
+    # Keep the extraction's ties between ports that share a net (GMSENSE on VSS) as they are
+    if name.startswith("Rtie"):
+        if len(fields) != 4:
+            raise SystemExit(f"merge_fingers: cannot read '{line.strip()}'")
+        value(fields[3])
+        return "device", fields[1:3], None
     if name[0] in "Cc":
         if len(fields) != 4:
             raise SystemExit(f"merge_fingers: cannot read '{line.strip()}'")

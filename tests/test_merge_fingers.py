@@ -94,3 +94,23 @@ def test_refuses(name, message, tmp_path):
     assert result.returncode != 0
     assert message in result.stderr
     assert not target.exists()
+
+
+def test_port_tie_is_kept(tmp_path):
+    result, target = reduce("merge_tie", tmp_path)
+    assert result.returncode == 0
+    text = target.read_text()
+
+    # The tie stays as written, and the floating plate still folds into its neighbours
+    assert "Rtie0 SENSE VSS 1m" in text
+    assert capacitances(target)[frozenset(("A", "VSS"))] == pytest.approx(1 * FEMTO)
+    assert "1 floating nets folded" in result.stdout
+
+
+def test_refuses_a_tie_without_value(tmp_path):
+    case = tmp_path / "tie.spice"
+    case.write_text(".subckt cell SENSE VSS\nRtie0 SENSE VSS\n.ends cell\n")
+    target = tmp_path / "tie.out.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(case), str(target)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read 'Rtie0 SENSE VSS'" in result.stderr

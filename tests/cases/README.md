@@ -47,3 +47,4 @@ written by hand. Capacitances are in fF.
 | `merge_shared.spice` | two trim branches sharing a head, whose bodies are told apart by their coupling to the far heads |
 | `merge_garbled.spice` | a capacitor line without its value |
 | `merge_device_floating.spice` | a transistor drain on a net that Magic marked floating |
+| `merge_tie.spice` | a sense port tied to VSS by the extraction (`Rtie`) beside a floating plate coupled to A and VSS (2 each), which folds to 1 fF from A to VSS |
