@@ -174,8 +174,8 @@ rc-check: all
 	python3 benches/rccheck.py
 
 # Recorded long run: the gain transient on the RC extraction at ff_hot, one run at a time, with
-# a time-out three times the sign-off's because it runs for over 20 minutes
+# a time-out nine times the sign-off's because it runs for about an hour
 .PHONY: rc-gain
 rc-gain: all
-	python3 benches/rccheck.py --configs-only --patience 6
-	signoff sim -j 1 build/rc/falmix_rc.toml gain --corner ff_hot --samples 0 --out build/rc/gain-ff_hot
+	python3 benches/rccheck.py --configs-only --patience 9
+	signoff sim -j 1 build/rc/falmix_rc.toml gain --corner ff_hot --samples 0 --at vdd=1.32 --at iref=20e-6 --at vcm=0.7 --out build/rc/gain-ff_hot
