@@ -3,7 +3,7 @@ falmix trim step and range with the common-mode loop closed
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.7
+.param vdd=1.2 vcm=0.7 iref=20u
 .include ../build/spice/core.spice
 .include ../build/xschem/rfin.spice
 .include ../build/xschem/lobuf.spice
