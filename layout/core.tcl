@@ -19,6 +19,12 @@ set tr_w 1.0;    set tr_l 10.1
 set tp_wf 4;     set tp_l 0.13
 set inv_pw 1;    set inv_nw 0.5;  set inv_l 0.13
 
+# Set the cuts a level of each gm drain and quad strip drop. Their current alone needs one, but
+# the X path's drop at one cut a level was 14 mV on the RC extraction at ss_hot, which lowers
+# gm's V_DS. The quad's strips take two, because three leave its Metal2 bars 0.2 um apart.
+set gm_cuts 3
+set qd_cuts 2
+
 # Set the design currents at 85 C in mA, the worst corner of each: gm a side (ff_hot with the
 # LO running), a quad switch with the LO stopped on it, R_L at ff_cold, the load PMOS at ss_hot
 set i_gm 1.6
@@ -441,7 +447,7 @@ foreach d $order x [xs $widths 1.5] {
         gmA - gmB {
             set xnet [expr {$d eq "gmA" ? "XP" : "XN"}]
             set gnet [expr {$d eq "gmA" ? "GP" : "GN"}]
-            lappend gmplates [mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down aVSS} [list $xnet up b${xnet}g] [list $gnet down a$gnet $gm_g] {VSS down aVSS} 1]
+            lappend gmplates [mos gm[incr k] nmos $gm_wf $gm_l $gm_h $x [expr {$y1 + $gmy/2}] {VSS down aVSS} [list $xnet up b${xnet}g] [list $gnet down a$gnet $gm_g] {VSS down aVSS} 1 $gm_cuts]
             lappend gmx_all $x
         }
         pdA { mos pd[incr k] nmos $pd_wf $pd_l $pd_h $x [expr {$y1 + $pdy/2}] {VSS down aVSS} {XP up bXPg} [list GAP down aGAP $pd_g] {VSS down aVSS} }
@@ -486,10 +492,10 @@ foreach d $order x [xs $widths 1.0] {
     incr k
     switch $d {
         D { mos qdum$k nmos $qd_wf $qd_l $qdum_nf $x $y2 {VSS down bVSS} {VSS down bVSS} {VSS down bVSS 0} {VSS down bVSS} }
-        1 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down bXPq} {IFP up cIFPq} [list LOQP down bLOQP $qd_g] {VSS down bVSS} }
-        2 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down bXPq} {IFN up cIFNq} [list LOQN down bLOQN $qd_g] {VSS down bVSS} }
-        3 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down bXNq} {IFP up cIFPq} [list LOQN down bLOQN $qd_g] {VSS down bVSS} }
-        4 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down bXNq} {IFN up cIFNq} [list LOQP down bLOQP $qd_g] {VSS down bVSS} }
+        1 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down bXPq} {IFP up cIFPq} [list LOQP down bLOQP $qd_g] {VSS down bVSS} 0 $qd_cuts }
+        2 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XP down bXPq} {IFN up cIFNq} [list LOQN down bLOQN $qd_g] {VSS down bVSS} 0 $qd_cuts }
+        3 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down bXNq} {IFP up cIFPq} [list LOQN down bLOQN $qd_g] {VSS down bVSS} 0 $qd_cuts }
+        4 { mos quad$k nmos $qd_wf $qd_l $qd_h $x $y2 {XN down bXNq} {IFN up cIFNq} [list LOQP down bLOQP $qd_g] {VSS down bVSS} 0 $qd_cuts }
     }
     if {$d ne "D"} { lappend quadx $x }
 }
@@ -800,8 +806,8 @@ check "gm half plate via3" [expr {$i_gm / 2.0}] via3 $n3
 check "gm ground via4" [expr {2 * $i_gm}] via4 $vss_v4
 check "gm ground TopVia1" [expr {2 * $i_gm}] via5 $vss_v5
 check "gm ground bus (Metal4)" [expr {$i_gm}] metal4 $wvss
-check "gm drain strip, each level" $strip via1 1
-check "quad strip, each level" [expr {$i_switch / $qd_nf * 2.0}] via1 1
+check "gm drain strip, each level" $strip via1 [ncut via1 0.26 [lindex {0 0.3 0.7 1.1} $gm_cuts]]
+check "quad strip, each level" [expr {$i_switch / $qd_nf * 2.0}] via1 [ncut via1 0.26 [lindex {0 0.3 0.7 1.1} $qd_cuts]]
 check "PMOS strip, each level" [expr {$i_pm / $pm_nf * 2.0}] via1 1
 check "X bus (Metal4)" $i_gm metal4 1.0
 check "IF bus (Metal4)" [expr {$i_rl + $i_pm}] metal4 1.0
