@@ -80,7 +80,7 @@ The model leaves out the dependence of the conversion on the IF swing, so it rea
 high; the transistors meet the row at every corner on their own. The PDHC share row is open with
 its three recorded attempts (`doc/design_notes.md`, Model).
 
-The drawn core is 216.8 x 201.5 um and passes DRC and LVS (`signoff run signoff/core.toml`).
+The drawn core is 195.9 x 217.7 um and passes DRC and LVS (`signoff run signoff/core.toml`).
 The list of what is still open, with reasons, is `signoff/pending`.
 
 ## Running it

@@ -12,7 +12,7 @@ pair without a tail (gm, 54/0.2 um, 1.5 mA a side) turns it into current at the 
 switching quad of four NMOS switches (30/0.13 um) commutates it onto the IF pins. A CML buffer
 (lobuf) drives the quad gates with 0.54 to 0.62 V peak differential. Each IF pin is loaded by an
 rsil resistor R_L of 750 ohm to VDD and by a PMOS current source with rppd source degeneration,
-and R_D, an rppd resistor of about 4.2 kohm, lies across the pins. A common-mode loop (cmfb) sets
+and R_D, an rppd resistor of about 5.2 kohm, lies across the pins. A common-mode loop (cmfb) sets
 the PMOS gates at VCTRL so that the pins sit at VCM. A bias block derives every bias from IREF.
 
 The transconductor carries post-distortion harmonic cancellation (PDHC). A cross-coupled pair
@@ -25,7 +25,7 @@ transconductor, bounds IIP3, and the PDHC pair changes the model's IIP3 at equal
 +0.01 dB over the corners.
 
 The drawn unit is the core (gm, PDHC pair, quad and load), laid out with a common-centroid quad
-and measuring 216.8 x 201.5 um. The RF termination, LO buffer, common-mode loop and bias stay as
+and measuring 195.9 x 217.7 um. The RF termination, LO buffer, common-mode loop and bias stay as
 schematics.
 
 ![Drawn core](core.png)
@@ -40,8 +40,8 @@ schematics.
 | RFP, RFN | input | RF input, 100 ohm differential, AC coupled inside |
 | LOP, LON | input | LO input, 0 V mean sinusoid, 100 ohm differential, AC coupled inside |
 | IFP, IFN | output | IF output at 0.7 V common mode |
-| IREF | input | reference current of 20 uA, fed from VDD into the pin |
-| VCM | input | common-mode reference of 0.7 V, loaded by at most 10 uA |
+| IREF | input | reference current of 20 uA (18 to 22 uA), fed from VDD into the pin |
+| VCM | input | common-mode reference of 0.7 V (0.675 to 0.725 V), loaded by at most 10 uA |
 | TRIM4..TRIM0 | input | load-balance trim code 0 to 31 as static CMOS levels, TRIM4 the MSB |
 
 ## Operating conditions
@@ -53,10 +53,19 @@ schematics.
 | LO | sinusoid at 1.9995 GHz for the 500 kHz IF, 0 dBm available from a 100 ohm differential source |
 | RF source | 100 ohm differential, and the input power is the power available from it |
 | IF load | the next stage's input, 1 pF from each pin to ground and 20 kohm across the pins |
-| IREF | 20 uA |
-| VCM | 0.7 V |
+| IREF | 20 uA typical, 18 to 22 uA |
+| VCM | 0.7 V typical, 0.675 to 0.725 V |
 | trim code | 15 balances the load (TRIM4 low, TRIM3..TRIM0 high) |
 | trim step | LSB 0.199% of the IFP side's PMOS transconductance, range +3.05% and -3.19% about code 15 (block bench `benches/blocks/ifload_trim.sp`, schematic, tt) |
+
+Over the IREF and VCM ranges above, `op` and `cm` at ff_cold and ss_hot keep the IF common mode
+within 6.2 mV of VCM and every saturation margin at 72.5 mV or more, and the gain at the
+crossing corner (ss, 85 C, 1.08 V, bcs passives) with 18 uA is 6.24 dB (rows `if_cm_range`,
+`sat_margin_range`, `cg_low_iref`). Two figures narrow the range. With 22 uA and VCM at 0.725 V
+the ss_hot two-tone leaves the load PMOS 18.9 mV beyond V_DSsat at its peak (`make
+twotone-range`, R_D of 4.2 kohm), under the 50 mV that the design holds elsewhere, and with 18 uA
+the LO swing at the crossing corner is 0.477 V, under its 0.5 V. Below 16 uA at ff_cold the load
+PMOS turns off and the IF common mode leaves its window.
 
 Hold the trim pins at VDD or VSS. They drive static inverters inside the load and draw no DC
 current. You set the code once, after the trim search below, and leave it.
@@ -127,12 +136,16 @@ number of cycles.
 - **PDHC share** is the model IIP3 with the transconductance fitted with the PDHC coupled, less the
   model IIP3 with the fit made with the PDHC gates held at VBA, scaled to the same a1.
 - **Noise figure** is an estimate from .noise with the quad frozen in one LO state, because ngspice
-  has no periodic noise analysis. Sources ahead of the quad are taken at 20 MHz, where their noise
-  is white, sources behind it at 500 kHz, and the result is scaled by pi^2/8 for the switching.
+  has no periodic noise analysis. rfin sits in the bench behind the 100 ohm source. Sources ahead
+  of the quad are compared with the source at 2 GHz and carried to the IF by the gm pair's thermal
+  ratio from 20 MHz, sources behind it are taken at 500 kHz, and the result is scaled by pi^2/8
+  for the switching.
 - **Power** is the mean supply current times VDD over the gain window, with the IREF branch
   included.
 - **CMFB phase margin** is taken with the loop broken at VCTRL by double injection, with the LO
-  stopped in each static state of the quad, and the worse state is reported.
+  stopped. lobuf then holds both quad gates at VQG, the state that a stopped LO leaves. With the LO
+  running the loop is shown by a 10 mV step of VCM in bench `cm`, whose overshoot and settling
+  time are printed.
 
 ### Plots
 

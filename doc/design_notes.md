@@ -206,10 +206,29 @@ as not laid out although it is met with the extracted core (7.39 to 9.69 dB). It
 
 **Gain at ss with bcs passives.** The crossing run (`make crossings`) gave 6.63 dB on the
 schematic core at ss, 85 C and 1.08 V with bcs resistors and capacitors, where rppd R_D and
-the rsil R_L are both at their lowest while gm is slow. It meets the specification's 6 dB and
-misses the 7 dB target, and the PDHC mean current there is 9.2 uA. The signoff corners cannot
-set the passives apart from the transistors, so the case is kept in the crossings table of the
-design review rather than as a row.
+the rsil R_L are both at their lowest while gm is slow. signoff lets a corner set its passives
+apart from its transistors, so this case is now the corner `ss_hot_bcs` of `signoff/falmix.toml`,
+and every row without its own corner list runs there. With R_D at 5.2 kohm and the extracted core
+(`signoff sim signoff/falmix.toml gain --corner ss_hot_bcs`) the gain is 6.78 dB at 20 uA of IREF
+and 6.20 dB at 18 uA, and the PDHC mean current 9.04 uA. Both miss their targets (7 dB, 10 uA)
+and are listed in `signoff/pending`.
+
+**stb and kick forced the quad gates.** Both benches held LOQP and LOQN with B sources beside
+lobuf's outputs. The gates are AC coupled and biased from VQG, so that state decays in about
+20 ns and never exists. `benches/stopped.spice` now lets lobuf drive the quad from a quiet LO
+input behind its 100 ohm source, which leaves both gates at VQG. With the forced state gone the
+unity-gain frequency fell by 2 to 18.5% (most at ff_cold, 14.33 to 11.67 MHz), and the phase
+margin is 80.1 to 83.0 deg over the five corners (`signoff sim signoff/falmix.toml stb --corner
+CORNER`). The planted uncompensated divider still gives 20.6 to 27.2 deg.
+
+**Parallel runs of one bench.** `signoff sim` runs every `at` combination of every row on a
+bench, in parallel, so a single gain run at ff_hot also started the 1.08 V run of
+`cg_fast_hot_low`. Runs while designing use `-j 1` and pin the parameters with `--at`.
+
+**Noise with rfin in the bench.** With rfin in place of the ideal 25 ohm input, its series
+capacitors block the source below a few hundred MHz, so the old split at 500 kHz and 20 MHz
+read no source at all. The source is now compared at 2 GHz and carried to the IF by the gm pair's
+thermal ratio between 20 MHz and 2 GHz.
 
 **CI took 59 min 51 s with the model.** The model at five corners (341 to 353 s each), the trim
 search on 10 samples (164 s each), `iip2check` on two samples (968 s each) and the trim fault's
@@ -217,6 +236,99 @@ rerun of 10 samples (548 s, after the benches) came on top of the 115 CPU minute
 landing, and with eight runs sharing eight cores the two transistor two-tones took 1960 and
 2084 s instead of 1710 s. The run is twice the 30 minutes that CI aims at. The two-tones are the
 critical path, and the faults run only after every bench has finished.
+
+## Wiring of the drawn core
+
+**Milliamps through single via cuts.** The first drawn core dropped every terminal to the
+nearest Metal4 bus and joined buses at the cell edge, with one cut at every joint. The VDD trunk
+carried about 2.7 mA through one Via3 at each end and the R_L heads 0.82 mA through one Via1,
+1.4 to 6.7 times the current-density limits of the kit's process specification. `layout/core.tcl`
+now routes each net to a named bus and sizes every joint and strap on a current path from its
+current at 85 C against those limits (the specification's maximum current densities at 105 C).
+VDD and VSS run on TopMetal1, the X buses are joined by Metal5 straps under the quad, both R_S
+heads are contacted across their 20 um width, and the script stops before writing the GDS if any
+path is over its limit. gm's ground is 0.362 ohm (1.12 mV at 3.1 mA, budget 2 mV).
+
+**Wire resistance that no bench saw.** The sign-off extraction is capacitance only. On signoff's
+RC extraction the first drawn core drew 4.497 instead of 5.092 mA from VDD at ss_hot and 4.678
+instead of 5.322 mA at ff_hot, with V_X 19 mV and VCTRL 57 to 89 mV low (`make rc-check`, run on
+that layout). On the rewired core, after the X path entry below, the same check gives 5.035
+against 5.092 mA at ss_hot and 5.258 against 5.322 mA at ff_hot, with V_X within 2.9 mV and VCTRL
+within 4.8 mV at ss_hot, ff_hot and ss_hot_bcs. The core's own current is still 2.1 to 2.3% low
+against the 1% target. Two causes were found, the X path and the sense port below.
+
+**X path of 14 mV.** The rewired core's gm drain and quad strips dropped to their buses with one
+cut a level, which their current allows. On the RC extraction at ss_hot (signoff's netlist of
+`make rc-check` with every gm drain and quad source node printed) gm's drains sat 14 mV below the
+quad's sources, which lowers gm's V_DS and its current. gm's strips now drop with three cuts a
+level and the quad's with two, which brings that drop to 8 mV and the core's current loss from
+2.8 to 2.1% at ss_hot. Widening the X buses from 1.0 to 2.2 um saved only 0.5 mV more and was
+left out, because it adds capacitance at the X nodes. The rest of the drop is spread over the
+strips' via stacks at 9 ohm a cut.
+
+**Sense port not simulated.** The extraction writes GMSENSE as a 1 mohm tie to the VSS port, so
+the VB replica's source sits at the port in both extractions while gm's sources sit 1.0 to
+1.5 mV above it on the RC extraction. With that tie moved by hand to one of gm's source nodes
+in a copy of the RC netlist of `op` at ss_hot, as the sense wire is drawn, the whole VDD
+current came to 5.068 mA against 5.092 mA on the C extraction, which puts the core's own
+current 0.9% low, inside the 1% target.
+
+**Trim taps that bypassed R_S.** R_S (16.5 ohm) was reached through single via stacks of about
+34 ohm while the trim branches tapped its heads directly. On the RC extraction the step at the
+15 to 16 carry had the wrong sign, the mean step was 6 to 9 times the C extraction's, and code
+15 left 3.1 to 3.5% of the common-mode current differential. The trim arrays now sit on the same
+strap as R_S's head, their tap wiring is widened with each bit's weight, and the outer and inner
+S buses (3.4 and 1.2 um) were set on the RC check so that both load halves see the same source
+wiring. The mean step is now within 5.0 to 6.4% of the C extraction's and code 15 leaves 0.04 to
+0.05%, but the 15 to 16 carry step is 16 to 18% smaller, against the 10% target. Bit 4 shares its
+tap wiring among 16 units, which is the likely cause, and it was not traced further.
+
+**Sense port shorted to VSS in LVS.** A floating sense port, and gm's source drawn on the port,
+both failed LVS because the two ports share the substrate's net. The schematic now ties GMSENSE
+to VSS inside `core` by the kit's ptap1 at the sense wire's 1.7 ohm, which LVS reads as that
+wire.
+
+**Guard rings tied to nothing.** The rppd guard rings had no via, and the rsil R_L had no
+substrate tap within about 100 um. Every ring is tied to VSS with two drops, each rsil has a p+
+tap ring 1.8 um outside its EXTBlock, and the script counts 18 ties.
+
+**DRC on the new wiring.** The S feed's via stack overlapped R_S's ring tie and shorted SP to
+VSS, the sense bridge missed the plate legs (M3.b, M3.e), R_D's ring ties ran beside trim drops
+(V3.b, M3.b) and a trim strap sat too close to the S feed (M5.b). Each was moved.
+
+**Resistor bodies folded away.** `layout/merge_fingers.py` folded the resistor body nets as if
+only capacitors reached them, so 266 fF became 14.7 fF (R_L 45 fF a side). Each body's
+capacitance now goes half to each head of its own resistor, and only nets that no device reaches
+are folded. On the rewired core 1739.0 fF become 1717.4 fF, the 21.6 fF between bodies and their
+own heads being dropped. The gain at ff_hot moved by 0.02 dB. The reduction then refused the
+extraction's tie of GMSENSE to VSS as an unreadable line, and keeps it as written.
+
+**RC gain 0.9 dB below the C extraction.** The gain transient on the RC extraction at ff_hot
+(55 minutes, on the rewired core before its last trim wiring changes and with R_D at 4.2 kohm)
+gave 6.51 dB against 7.43 dB on the C extraction, and 5.97 dB at 1.08 V. The 1.6% lower supply
+current explains about 0.15 dB. About 40 ohm of gate and poly wiring on each gm and quad gate and
+3 to 5 ohm on the X nodes were found in the RC netlist, and neither accounts for the rest, so the
+cause is open.
+
+## Ranges of IREF and VCM
+
+**PMOS off at ff_cold with a low IREF.** R_L carries 81% of a side's current at ff_cold, so
+16 uA of IREF turned the load PMOS off (VCTRL 1.265 V, IF common mode 0.734 V), and VCM of
+0.65 V with 18 uA left 10.9 mV of saturation margin. Within IREF of 18 to 22 uA and VCM of 0.675
+to 0.725 V, `op` at ff_cold and ss_hot keeps the IF common mode within 6.2 mV of VCM and every
+saturation margin at 72.5 mV or more. At ff_cold with 18 uA and VCM at 0.675 V the PMOS carries
+only 39 uA. R_L was not lengthened, because that would take the PMOS margin at ss_hot.
+
+**Gain of 5.85 dB at the crossing with 18 uA.** A low IREF lowers gm and the LO swing, and at
+ss_hot_bcs the gain fell below the specification's 6 dB. R_D went from 32 to 40 um (4.2 to
+5.2 kohm), which gives 6.20 dB there. It costs the ss_hot two-tone 0.35 dB of IIP3 (+1.48 against
++1.83 dBm) and leaves its PMOS margin at 50.04 mV against 55.7 mV. The LO swing at 18 uA is
+0.477 V there, below the 0.5 V of the LO swing row, which runs at 20 uA.
+
+**PMOS margin at the two-tone peak at the range end.** With 22 uA and VCM of 0.725 V at ss_hot
+the two-tone (`make twotone-range`, R_D at 4.2 kohm) left the PMOS 18.9 mV beyond V_DSsat at its
+peak against the 50 mV rule, with IIP3 of +1.07 dBm. The range that every row holds is
+therefore narrower at the top for the two-tone than for the DC rows.
 
 ## Model
 
