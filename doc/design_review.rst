@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each finding below is a case that fails the plan, its severity, the
-fix that went into the design and the run that covers it, with its result now. Results name
-the bench and corner that made them. All are schematic figures.
+fix that went into the design and the run that covers it, with its result now. Unless another
+run is named, results come from the CI run of ``bash .ci/run`` (``signoff run
+signoff/falmix.toml``) on the rewired core, extracted with capacitance, and name their bench and
+corner.
 
 Findings on the first plan
 --------------------------
@@ -25,14 +27,14 @@ Findings on the first plan
      - Fast CMFB (at least 5 MHz at every corner) that absorbs the IM2 common mode in the PMOS
        sources. The 5-bit trim is a binary rppd shunt on the IFP side's rsil source
        degeneration, with the same network tied at code 16 on IFN.
-     - ``stb``: unity-gain frequency 8.66 MHz (ff_hot) to 11.4 MHz (ss_cold), phase margin 82.7 to 84.3 deg, and the angle of T/(1+T) at 400 kHz at most 2.57 deg (ss_hot). The trim's IIP2 (``trim``) needs the model and is not built yet.
+     - ``stb``: unity-gain frequency 10.9 MHz (ss_hot_bcs) to 16.1 MHz (ss_cold), phase margin 80.1 to 83.0 deg, and the angle of T/(1+T) at 400 kHz at most 1.99 deg (ss_hot_bcs). ``trim``: IIP2 after trim 70.31 dBm or more on 10 samples (model).
    * - DR2
      - An NMOS-input OTA at 0.7 V input common mode cannot pull VCTRL to the 0.30 V that the PMOS
        needs at ss_hot, so the IF common mode falls by about 0.5 V.
      - blocking
      - The sensed level and VCM are shifted to about 0.46 V by matched rppd dividers, and the
        PMOS is 500 um wide so that it needs only 0.44 V at ss_hot.
-     - ``op`` and ``cm`` at every corner: VCTRL runs from 0.465 V (ss_hot) to 0.919 V (ff_cold) at the LO crossing. The least saturation margin is 59 mV (OTA tail, ss_cold), the load PMOS keeps at least 109 mV and the OTA output at least 86 mV (both ss_hot). The IF common mode stays within 0.693 to 0.702 V. The architecture's 0.30 V for VCTRL at ss_hot is not what the design needs (see the design notes).
+     - ``op`` and ``cm`` at every corner: VCTRL at the LO crossing is 0.62 V at ss_hot, 0.96 V at ff_cold and 1.00 V at ff_hot (``op``). The least saturation margin is 61.7 mV (ss_cold). The IF common mode stays within 0.702 to 0.706 V.
    * - DR3
      - A PDHC pair biased from V_X carries 7 to 23 times its static current with the LO running,
        can latch with the LO stopped, and eats the quad's headroom.
@@ -40,37 +42,37 @@ Findings on the first plan
      - PDHC gates AC-coupled from the opposite X node and biased from VBA, a diode replica fed
        from IREF. LO swing held to 0.5 to 0.7 V peak differential.
      - ``gain`` prints V_X, PDHC current and least quad V_DS. ``kick`` pushes 200 uA into XP
-       for 5 ns with the LO stopped in each state. At tt, V_X is 0.361 V mean and 0.420 V peak, the PDHC current 15.6 uA mean and the least quad V_DS 0.244 V. At ss_cold they are 0.352 V, 0.417 V, 16.8 uA and 0.242 V. The kick moves the X nodes 27 mV apart and at most 1.1 uV is left after 150 ns at every corner, so the pair does not latch.
+       for 5 ns with the LO stopped. At tt, V_X is 0.329 V mean and 0.387 V peak, the PDHC current 12.7 uA mean and the least quad V_DS 0.290 V. At ss_cold they are 0.336 V, 0.399 V and 0.273 V. At most 0.14 uV is left after 150 ns at every corner, so the pair does not latch.
    * - DR4
      - A PDHC current set by V_X follows V_th over the corners, and the published design lost
        6.5 dB of IIP3 over its corners.
      - serious
      - Current-defined PDHC bias (DR3). IIP3 target +5 dBm at tt and -1 dBm at every corner.
-     - ``model`` (extracted core, CI): IIP3 +2.28 dBm (ss_cold) to +7.64 dBm, +6.02 dBm at tt. ``twotone`` on the extracted core: +1.83 dBm (ss_hot) to +4.85 dBm, +3.49 dBm at tt, which misses the +5 dBm target. The IF swing, not the transconductor, sets IIP3 (see the design notes).
+     - ``model``: IIP3 +1.75 dBm (ss_cold) to +7.62 dBm, +5.88 dBm at tt. ``twotone``: +1.39 dBm at ss_hot and +3.39 dBm at tt, which misses the +5 dBm target. The IF swing, not the transconductor, sets IIP3 (see the design notes).
    * - DR5
      - Nothing biases the LO buffer's input, so a 0 V-mean LO leaves the CML tail starved.
      - serious
      - LOP and LON AC-coupled by cap_cmim, 2 x 50 ohm rppd to VLB from a CML replica.
      - ``lobias.sp`` block bench at tt: tail 2.25 mA (98% of its mirror ratio) and 0.587 V peak
-       differential. ``gain`` row ``lo_swing`` at every corner: 0.536 V (ff_hot) to 0.611 V (ss_cold).
+       differential. ``gain`` row ``lo_swing`` at every corner: 0.515 V (ss_hot_bcs) to 0.617 V (ss_cold).
    * - DR6
      - A slow loop read after 2 us still had 15 to 40% of the LO-induced step left.
      - serious
      - Fast loop (DR1). ``cm`` runs 1.5 us and compares the common-mode averages of its last two
        100 ns LO windows.
-     - ``cm`` row ``cm_settle`` (at most 2 mV) at every corner: at most 0.2 uV.
+     - ``cm`` row ``cm_settle`` (at most 2 mV) at every corner: at most 16 uV.
    * - DR7
      - 32 model two-tones a sample exceed the 30 minute CI.
      - serious
      - Model IM2 from three codes, direct runs at the chosen code and its neighbours, and the
        full sweep as a make target.
-     - ``trim`` in CI, 10 samples at tt: 164 s a sample, codes 8 to 22, IIP2 70.26 to 79.95 dBm. The full sweep (``make trim-sweep``) chose the same code and the same IIP2 on every sample.
+     - ``trim``, 10 samples at tt: codes 16 to 26, IIP2 70.31 to 95.85 dBm. The full sweep (``make trim-sweep``) chose the same code and the same IIP2 on every sample of the earlier core, and was not rerun on the rewired one.
    * - DR8
      - With linear loads the model reports compression near -7 dBm where the transistors
        compress near -14 dBm.
      - minor
      - Swing budget with the PMOS and quad in saturation, and output swing limits in the model.
-     - The model's pin loads are fitted with the LO running over 0.35 V either way a pin. ``model`` P1dB: -5.41 dBm (ss_hot) to -3.33 dBm. The transistor single-tone sweep against it was not run.
+     - The model's pin loads are fitted with the LO running over 0.35 V either way a pin. ``model`` P1dB: -5.67 dBm (ss_hot) to -3.32 dBm. The transistor single-tone sweep against it was not run.
 
 Cases from the second review
 ----------------------------
@@ -95,15 +97,17 @@ for them before they were written down.
      - Held: the RF path block bench reaches +11 dBm with the IF pins held and 0 dBm with a
        750 ohm load, so the output sets IIP3. The model must carry a cubic output current
        against IF voltage fitted per corner with the LO running.
-     - ``twotone`` at tt and ``make twotone-ss_hot`` (recorded): +0.79 dBm at tt and -4.86 dBm at ss_hot. The case holds: the project row ``iip3_ss_hot`` fails and is listed as pending, and the fixes tried so far are in the design notes. The model part is
-       listed as pending.
+     - On the first cut ``twotone`` gave +0.79 dBm at tt and -4.86 dBm at ss_hot, so the case
+       held. With R_D (DR9) the project row ``iip3_ss_hot`` is met: +1.39 dBm at ss_hot. The model
+       carries fitted pin loads and still reads 1.2 to 2.5 dB high (DR24, open).
    * - R2.2
      - A transconductance fit from stepped DC inputs never reaches the PDHC gates through their
        0.5 pF and 56 kohm coupling, so a fitted a3 ignores the PDHC pair.
      - serious
      - The fit must use RF tones near 2 GHz with the LO running, and must change a3 when the
        PDHC coupling is removed.
-     - Not built yet (the model is pending with this rule in its row).
+     - The model's transconductance is fitted from RF tones near 2 GHz with the LO running, once
+       with the PDHC coupled and once held (``benches/fit/rftones.sp``).
 
 Findings on the first cut and on the revised plan
 -------------------------------------------------
@@ -126,10 +130,11 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - The two-tone gives -4.86 dBm at ss_hot at 11.9 dB of gain, because the IF swing exceeds
        the room of the switches and of the PMOS sources.
      - blocking
-     - R_D (rppd, 4.2 kohm) across the IF pins and VQG 41 mV lower.
-     - ``gain``: 7.39 dB (ff_hot) to 9.69 dB (ss_cold). ``twotone`` (extracted, in CI):
-       +3.49 dBm at tt and +1.83 dBm at ss_hot. ``make twotone-CORNER`` (extracted): +2.65
-       (ss_cold), +3.93 (ff_hot), +4.85 dBm (ff_cold).
+     - R_D (rppd, 4.2 kohm, now 5.2 kohm for the crossing corner) across the IF pins and VQG
+       41 mV lower.
+     - ``gain``: 7.77 dB (ff_hot) to 10.01 dB (ss_cold) at the five corners. ``twotone``:
+       +3.39 dBm at tt and +1.39 dBm at ss_hot. ``make twotone-CORNER`` on the earlier core
+       with R_D of 4.2 kohm: +2.65 (ss_cold), +3.93 (ff_hot), +4.85 dBm (ff_cold).
    * - DR10
      - gm sat at its g3 zero, so the PDHC cancelled nothing.
      - serious
@@ -141,25 +146,25 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - The frozen-quad noise estimate passes gm's flicker noise to the IF.
      - serious
      - Sources ahead of the quad at their 20 MHz level, those behind at 500 kHz.
-     - ``noise``: 13.1 to 18.4 dB, 16.3 dB at tt (estimate). The row stays open.
+     - ``noise`` with rfin in the bench: 12.86 to 18.60 dB, 15.95 dB at tt (estimate). The row stays open.
    * - DR12
      - ``cm`` compared adjacent windows.
      - minor
      - Windows 0.5 us apart.
-     - ``cm``: at most 2.5 uV apart, IF common mode 0.702 to 0.706 V.
+     - ``cm``: at most 16 uV apart, IF common mode 0.702 to 0.706 V.
    * - DR13
      - Function at tt only, start-up not shown.
      - serious
      - Rows ``function`` and ``startup``.
-     - ``gain``: the 50 MHz tone is 75.1 to 92.7 dB clean. ``startup``: 0.702 to 0.706 V
+     - ``gain``: the 50 MHz tone is 73.8 to 91.9 dB clean. ``startup``: 0.702 to 0.706 V
        1.5 us after VDD rises from 0 V.
    * - DR14
      - The stack under the IF pins does not fit in 0.65 V.
      - blocking
      - Lower gain, VQG 41 mV lower, gm at 1.5 mA in 54 um.
-     - ``gain``: V_X 0.304 to 0.336 V mean and 0.355 to 0.399 V peak, least quad V_DS 0.274 V.
-       ``twotone`` prints the least switch V_DS: 0.126 V at ss_hot and 0.133 V at tt (extracted),
-       0.100 V at ss_cold (extracted).
+     - ``gain``: V_X 0.279 to 0.336 V mean and 0.327 to 0.399 V peak, least quad V_DS 0.273 V.
+       ``twotone`` prints the least switch V_DS: 0.120 V at ss_hot and 0.127 V at tt. On the
+       earlier core ``make twotone-ss_cold`` gave 0.100 V.
    * - DR15
      - A bleed source loads the X nodes.
      - serious
@@ -169,13 +174,14 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - An uncompensated sense divider costs 27 deg.
      - serious
      - Capacitors across the upper legs, kept.
-     - ``stb``: 80.1 to 81.7 deg, 12.9 to 16.6 MHz. The planted fault without them gives
-       25.7 deg at tt and is caught by ``cmfb_pm``.
+     - ``stb``: 80.1 to 83.0 deg, 10.9 to 16.1 MHz. The planted fault without them gives 20.6
+       to 27.2 deg and is caught by ``cmfb_pm`` (faults of the CI run).
    * - DR17
      - The bench table exceeds the CI time.
      - serious
      - ``function`` on ``gain``, two-tones at tt and ss_hot only, faults on short benches.
-     - The extracted core runs 5 times faster after finger merging (design notes).
+     - The extracted core runs 5 times faster after finger merging (design notes). CI took
+       54 min 40 s on 8 cores, against the 30 minutes aimed at (listed).
    * - DR18
      - The model's loop needs DC gain and pole from ``stb``.
      - minor
@@ -185,14 +191,14 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
      - The PMOS reaches triode at the IF peaks at ss_hot.
      - serious
      - PMOS 1260/0.3 um, R_S 20 ohm rppd.
-     - ``twotone`` prints the PMOS margin: 55.7 mV at ss_hot and 209 mV at tt (extracted).
-       ``op``: at least 0.204 V at the LO crossing.
+     - ``twotone`` prints the PMOS margin: 49.5 mV at ss_hot and 203 mV at tt, 0.5 mV short of
+       the 50 mV rule at ss_hot since R_D went to 5.2 kohm (listed).
    * - DR20
      - R_D alone cannot serve ff_hot and ss_hot.
      - serious
      - R_D from both corners, the fast-hot crossing kept as a row.
-     - ``gain`` at ff_hot with 1.08 V: 6.84 dB. The gain spread from ss_hot to ff_hot is
-       still 1.46 dB.
+     - ``gain`` at ff_hot with 1.08 V: 7.20 dB. The gain spread from ss_hot to ff_hot is
+       still 1.44 dB.
    * - DR21
      - The trim LSB of 0.35% leaves too much imbalance.
      - serious
@@ -267,8 +273,8 @@ extraction), and the RC figures from ``make rc-check``.
        the C extraction,
        against 4.497 and 4.678 mA on the first drawn core. V_X and VCTRL are within 5 and 10 mV
        of the C extraction. The core's own current is 2.1 to 2.3% low against the 1% target (listed in
-       ``signoff/pending``). The RC gain at ff_hot is 6.51 dB against 7.43 dB on the C
-       extraction (before the last via changes, R_D 4.2 kohm), which is open.
+       ``signoff/pending``). ``make rc-gain`` at ff_hot gives 6.85 dB against 7.74 dB
+       on the C extraction (before the X path's extra cuts), and the cause is open.
    * - DR29
      - R_S is reached through single via stacks of about 34 ohm that the trim branches bypass,
        so one code moves the PMOS transconductance by about ten times the simulated step.
@@ -298,18 +304,18 @@ extraction), and the RC figures from ``make rc-check``.
      - serious
      - lobuf drives the quad from a quiet LO input, and the loop with the LO running is shown by
        a VCM step in ``cm``.
-     - ``stb``: phase margin 80.1 to 83.0 deg and unity-gain frequency 11.7 to 16.2 MHz over
+     - ``stb``: phase margin 80.1 to 83.0 deg and unity-gain frequency 11.6 to 16.1 MHz over
        the five corners, 18.5% lower than the forced state at ff_cold. ``cm``: a 10 mV VCM step
-       with the LO running overshoots by at most 0.4% and settles to 2% in at most 60 ns.
-       ``kick``: at most 0.1 uV left after 150 ns.
+       with the LO running overshoots by at most 0.4% and settles to 2% in at most 45 ns (five
+       corners and ss_hot_bcs). ``kick``: at most 0.14 uV left after 150 ns.
    * - DR33
      - The crossing of slow transistors with fast passives at 85 C and 1.08 V is neither a row
        nor listed, with 6.63 dB of gain and 9.2 uA of PDHC current.
      - serious
      - Corner ``ss_hot_bcs`` in ``signoff/falmix.toml``, where every row without its own corner
        list runs, and ``startup`` and ``cm`` at the other crossings.
-     - ``gain`` at ss_hot_bcs: CROSS_GAIN dB (7 dB target missed, listed) and a PDHC current of
-       CROSS_PDHC uA (window 10 to 50 uA, listed). ``make crossings`` on the extracted core: the
+     - ``gain`` at ss_hot_bcs: 6.80 dB (7 dB target missed, listed) and a PDHC current of
+       9.08 uA (window 10 to 50 uA, listed). ``make crossings`` on the extracted core: the
        IF common mode after start-up and in ``cm`` is 0.702 to 0.706 V at every crossing.
    * - DR34
      - IREF and VCM have no ranges, and at ff_cold 16 uA of IREF turns the load PMOS off.
@@ -362,7 +368,7 @@ extraction), and the RC figures from ``make rc-check``.
      - serious
      - Gain rows at the crossing at 18 uA, and the ss_hot two-tone at the top of the range,
        recorded.
-     - ``gain`` at ss_hot_bcs with 18 uA: CROSS_LOW dB, over the specification's 6 dB and
+     - ``gain`` at ss_hot_bcs with 18 uA: 6.23 dB, over the specification's 6 dB and
        under the 7 dB target (listed). The ss_hot two-tone at 22 uA and 0.725 V (``make
        twotone-range``, R_D 4.2 kohm) left the PMOS 18.9 mV beyond V_DSsat at its peak, against
        the 50 mV rule (listed).
@@ -381,39 +387,42 @@ extraction), and the RC figures from ``make rc-check``.
 Crossings
 ---------
 
-``make crossings`` (``benches/crossings.py``) ran ``gain``, ``op``, ``stb`` and ``kick`` once
-on the schematic core at the crossings of the ranges.
+``make crossings`` (``benches/crossings.py``) adds each crossing of the ranges as a corner of a
+copy of ``signoff/falmix.toml`` and runs ``gain``, ``op``, ``stb``, ``kick``, ``startup`` and
+``cm`` once on the extracted core of the first drawn wiring, with R_D at 5.2 kohm (the rewired
+core's capacitance-only extraction gives the same operating point at ss_hot and ff_cold, and
+its gain differs by at most 0.04 dB at ff_hot). Slow transistors at 85 C and 1.08 V with
+bcs passives are the corner ``ss_hot_bcs`` of the sign-off itself, and its figures are in the
+tables above and in the datasheet.
 
 .. list-table::
    :header-rows: 1
 
    * - case
      - gain
-     - sat. margin
+     - PDHC current
      - phase margin
-     - kick residual
-     - note
+     - sat. margin
+     - IF common mode after start-up and in ``cm``
+     - ``cm`` step overshoot and settling
    * - ss, -40 C, 1.32 V, wcs
-     - 10.59 dB
+     - 10.65 dB
+     - 15.9 uA
+     - 79.61 deg
      - 65.9 mV
-     - 82.0 deg
-     - 0.5 uV
-     - LO swing 0.656 V
+     - 0.7022 V and 0.7022 V
+     - 0.28%, 28.8 ns
    * - ff, 85 C, 1.08 V, bcs
-     - 7.01 dB
-     - 140.6 mV
-     - 83.3 deg
-     - 0.1 uV
-     - kept as the row ``cg_fast_hot_low`` (extracted: 6.84 dB)
-   * - ss, 85 C, 1.08 V, bcs
-     - 6.63 dB
-     - 93.0 mV
-     - 83.5 deg
-     - 0.1 uV
-     - meets 6 dB, misses the 7 dB target; PDHC mean current 9.2 uA
+     - 7.18 dB (row ``cg_fast_hot_low``)
+     - 11.5 uA
+     - 81.46 deg
+     - 141.4 mV
+     - 0.7057 V and 0.7057 V
+     - 0.43%, 42 ns
    * - ff, -40 C, 1.32 V, wcs
-     - 10.87 dB
+     - 10.96 dB
+     - 17.8 uA
+     - 79.13 deg
      - 130.2 mV
-     - 81.7 deg
-     - 0.6 uV
-     - LO swing 0.661 V
+     - 0.7024 V and 0.7024 V
+     - 0.26%, 26.2 ns

@@ -21,64 +21,67 @@ for IIP2.
 
 ## Results
 
-The figures below come from `signoff sim signoff/falmix.toml BENCH --corner CORNER` at the five
-corners of the specification (tt; ss_cold and ss_hot at 1.08 V; ff_hot and ff_cold at 1.32 V).
-"Extracted" means the drawn core (`layout/core.tcl`, Magic extraction with capacitance, fingers
-merged) inside the schematic of the other blocks. "Model" means the Verilog-A model fitted by
-block runs of that netlist at the same corner or mismatch sample (`model`, `trim`). Every figure
-below is from the CI run of `bash .ci/run` on a clean clone unless another command is named.
+The figures below come from `signoff run signoff/falmix.toml` in the CI run of `bash .ci/run` on
+a clean clone, at the five corners of the specification (tt; ss_cold and ss_hot at 1.08 V;
+ff_hot and ff_cold at 1.32 V) and the project's crossing corner ss_hot_bcs (ss, 85 C, 1.08 V,
+bcs resistors and capacitors). "Extracted" means the drawn core (`layout/core.tcl`, Magic
+extraction with capacitance, fingers merged) inside the schematic of the other blocks. "Model"
+means the Verilog-A model fitted by block runs of that netlist at the same corner or mismatch
+sample (`model`, `trim`).
 
 | row | limit | result | worst corner | source |
 |---|---|---|---|---|
-| 50 MHz IF tone over other IF components (bench `gain`) | at least 40 dB | 75.1 to 92.7 dB | ss_cold | extracted |
-| Conversion gain at 50 MHz IF (bench `gain`) | at least 6 dB | 7.39 to 9.69 dB | ff_hot | extracted |
-| Gain at ff_hot with 1.08 V (bench `gain`, project row) | at least 6 dB | 6.84 dB | | extracted |
+| 50 MHz IF tone over other IF components (bench `gain`) | at least 40 dB | 73.8 to 91.9 dB | ss_cold | extracted |
+| Conversion gain at 50 MHz IF (bench `gain`) | at least 6 dB | 6.80 to 10.01 dB, 7.77 dB at ff_hot | ss_hot_bcs | extracted |
+| Gain at ff_hot with 1.08 V (bench `gain`, project row) | at least 6 dB | 7.20 dB | | extracted |
+| Gain at ss_hot_bcs with IREF of 18 uA (bench `gain`, project row) | at least 6 dB | 6.23 dB | | extracted |
 | Power at tt (bench `gain`) | at most 10 mW | 6.67 mW | tt only | extracted |
 | IF common mode (bench `cm`) | 0.65 to 0.75 V | 0.702 to 0.706 V | ff_hot | extracted |
 | IF common mode after power-up (bench `startup`) | 0.65 to 0.75 V | 0.702 to 0.706 V | ff_hot | extracted |
-| CMFB phase margin (bench `stb`) | at least 55 deg | 80.1 to 81.7 deg | ss_cold | extracted |
-| IIP3, transistor two-tone at tt and ss_hot (bench `twotone`, in `.ci/run`) | at least -3 dBm | +3.49 dBm at tt, +1.83 dBm at ss_hot | ss_hot | extracted |
-| IIP3, transistor two-tones at the other corners (`make twotone-CORNER`) | at least -3 dBm | +2.65 (ss_cold), +3.93 (ff_hot), +4.85 dBm (ff_cold) | | extracted |
-| 500 kHz IF tone over other IF components (bench `tone`, tt) | at least 40 dB | 64.8 dB | tt only | extracted |
-| IIP3 at every corner (bench `model`) | at least -3 dBm | +2.28 to +7.64 dBm, +6.02 dBm at tt | ss_cold | model |
-| IIP2 after trim, worst of 10 samples (bench `trim`) | at least 55 dBm | 70.26 to 79.95 dBm, codes 8 to 22 | sample 1 | model |
-| IIP2 before trim, code 15 (bench `trim`) | at least 55 dBm (stretch) | 46.38 to 62.50 dBm, missed | sample 4 | model |
-| Model gain against transistors (bench `model`) | at most 1 dB | 0.07 to 0.24 dB | ss_hot | model against extracted |
-| DSB noise figure at 500 kHz (bench `noise`, estimate) | at most 14 dB (stretch) | 13.1 to 18.4 dB | ss_hot | extracted |
-| Input 1 dB compression (bench `model`) | at least -12 dBm (stretch) | -5.41 to -3.33 dBm | ss_hot | model |
+| CMFB phase margin (bench `stb`) | at least 55 deg | 80.1 to 83.0 deg | ss_cold | extracted |
+| IIP3, transistor two-tone at tt and ss_hot (bench `twotone`) | at least -3 dBm | +3.39 dBm at tt, +1.39 dBm at ss_hot | ss_hot | extracted |
+| 500 kHz IF tone over other IF components (bench `tone`, tt) | at least 40 dB | 70.9 dB | tt only | extracted |
+| IIP3 at every corner (bench `model`) | at least -3 dBm | +1.75 to +7.62 dBm, +5.88 dBm at tt | ss_cold | model |
+| IIP2 after trim, worst of 10 samples (bench `trim`) | at least 55 dBm | 70.31 to 95.85 dBm, codes 16 to 26 | sample 5 | model |
+| IIP2 before trim, code 15 (bench `trim`) | at least 55 dBm (stretch) | 43.34 to 60.96 dBm, missed | sample 2 | model |
+| Model gain against transistors (bench `model`) | at most 1 dB | 0.07 to 0.25 dB | ss_hot | model against extracted |
+| DSB noise figure at 500 kHz (bench `noise`, estimate) | at most 14 dB (stretch) | 12.86 to 18.60 dB, missed | ss_hot_bcs | extracted |
+| Input 1 dB compression (bench `model`) | at least -12 dBm (stretch) | -5.67 to -3.32 dBm | ss_hot | model |
 
 The project's own rows (extracted, and model where the row says so):
 
 | row | limit | result | worst corner |
 |---|---|---|---|
-| CMFB unity-gain frequency (bench `stb`) | at least 5 MHz | 12.9 to 16.6 MHz | ff_hot |
-| Angle of T/(1+T) at 400 kHz (bench `stb`) | at most 3 deg | 1.42 to 1.73 deg | ss_hot |
-| Common-mode settling, windows 0.5 us apart (bench `cm`) | at most 2 mV | 2.5 uV | ss_hot |
-| LO swing at the quad gates (bench `gain`) | 0.5 to 0.7 V peak differential | 0.541 to 0.617 V | ff_hot |
-| PDHC mean current at tt (bench `gain`) | 10 to 50 uA | 12.6 uA | tt only |
-| Least quad V_DS (bench `gain`) | at least 0.15 V | 0.274 to 0.329 V | ss_cold |
-| Least switch V_DS and PMOS margin over the two-tone (bench `twotone`) | printed | 0.100 to 0.199 V and 55.7 to 386 mV | ss_cold (V_DS), ss_hot (PMOS) |
+| Conversion gain target (bench `gain`) | at least 7 dB | 6.80 dB at ss_hot_bcs and 6.23 dB there with 18 uA, missed; 7.77 dB or more at the five corners | ss_hot_bcs |
+| CMFB unity-gain frequency (bench `stb`) | at least 5 MHz | 10.9 to 16.1 MHz | ss_hot_bcs |
+| Angle of T/(1+T) at 400 kHz (bench `stb`) | at most 3 deg | 1.46 to 1.99 deg | ss_hot_bcs |
+| Common-mode settling, windows 0.5 us apart (bench `cm`) | at most 2 mV | 16 uV | ss_hot_bcs |
+| Overshoot and 2% settling after a 10 mV VCM step, LO running (bench `cm`) | at most 8.8% and 134 ns | 0.4% and 45 ns | ff_hot, ss_hot_bcs |
+| LO swing at the quad gates (bench `gain`) | 0.5 to 0.7 V peak differential | 0.515 to 0.617 V | ss_hot_bcs |
+| PDHC mean current (bench `gain`) | 10 to 50 uA | 12.7 uA at tt, 9.08 uA at ss_hot_bcs, missed | ss_hot_bcs |
+| Least quad V_DS (bench `gain`) | at least 0.15 V | 0.273 to 0.359 V | ss_cold |
+| Least switch V_DS and PMOS margin over the two-tone (bench `twotone`) | printed | 0.127 and 0.120 V, 203 and 49.5 mV (tt, ss_hot) | ss_hot |
 | Saturation margin of load PMOS and OTA (bench `op`) | at least 50 mV | 61.7 to 130.8 mV | ss_cold |
-| X-node imbalance after a kick, LO stopped (bench `kick`) | at most 1 mV | 0.77 uV | ss_hot |
-| Mismatch, 10 samples at tt (`op`, `stb`, `kick`) | IF common mode within 25 mV, margins as above | 0.702 to 0.706 V, 107.9 mV, 79.9 deg, 0.41 uV | |
-| PDHC share of the model IIP3 at equal gain (bench `model`) | at least 0.01 dB | -0.04 to +0.01 dB, missed at four corners | ff_hot |
-| Transistor IIP2 on mismatch samples 1 and 2, code 15 (bench `iip2check`, stretch) | at least 55 dBm | 54.72 and 61.44 dBm (model 47.41 and 61.88 dBm) | sample 1 |
-| The same at the model's chosen codes 21 and 14 (bench `iip2check`, stretch) | at least 55 dBm | 68.38 and 58.27 dBm (model 70.67 and 77.20 dBm) | sample 2 |
+| X-node imbalance after a kick, LO stopped (bench `kick`) | at most 1 mV | 0.14 uV | ss_hot |
+| IF common mode and margins at the IREF (18, 22 uA) and VCM (0.675, 0.725 V) ends, ff_cold and ss_hot (benches `op`, `cm`) | within 25 mV of VCM, margins at least 50 mV | within 5.4 mV of VCM, margin at least 72.5 mV | ss_hot |
+| Mismatch, 10 samples at tt (`op`, `stb`, `kick`) | IF common mode within 25 mV, margins as above | 0.702 to 0.706 V, 107.9 mV, 80.1 deg, 0.11 uV | |
+| PDHC share of the model IIP3 at equal gain (bench `model`) | at least 0.01 dB | -0.02 to +0.07 dB, missed at three corners | ss_cold |
+| Transistor IIP2 on mismatch samples 1 and 2, code 15 (bench `iip2check`, stretch) | at least 55 dBm | 50.44 and 69.15 dBm (model 57.49 and 42.92 dBm) | sample 1 |
+| The same at the model's chosen codes 17 and 26 (bench `iip2check`, stretch) | at least 55 dBm | 48.97 and 49.18 dBm (model 91.52 and 71.47 dBm), missed | sample 1 |
 
-The model against the transistor two-tones (bench `model` beside `twotone` and
-`make twotone-CORNER`, same extracted core):
+The model against the transistor two-tones (bench `model` beside `twotone`, same extracted core):
 
 | corner | model IIP3 | transistor IIP3 | model minus transistor |
 |---|---|---|---|
-| tt | +6.02 dBm | +3.49 dBm | +2.53 dB |
-| ss_cold | +2.28 dBm | +2.65 dBm | -0.37 dB |
-| ss_hot | +3.20 dBm | +1.83 dBm | +1.37 dB |
-| ff_hot | +6.20 dBm | +3.93 dBm | +2.27 dB |
-| ff_cold | +7.64 dBm | +4.85 dBm | +2.79 dB |
+| tt | +5.88 dBm | +3.39 dBm | +2.49 dB |
+| ss_hot | +2.63 dBm | +1.39 dBm | +1.24 dB |
 
-The model leaves out the dependence of the conversion on the IF swing, so it reads up to 2.8 dB
-high; the transistors meet the row at every corner on their own. The PDHC share row is open with
-its three recorded attempts (`doc/design_notes.md`, Model).
+The model leaves out the dependence of the conversion on the IF swing, so it reads up to 2.5 dB
+high, and its trim code makes the transistors of both checked samples worse than code 15. Both
+are open (design review, findings DR23 and DR24). The PDHC share row is open with its three
+recorded attempts (`doc/design_notes.md`, Model). The wiring's resistance is checked outside CI
+by `make rc-check`, whose figures and misses are in `doc/design_notes.md` (Wiring of the drawn
+core) and `signoff/pending`.
 
 The drawn core is 195.9 x 217.7 um and passes DRC and LVS (`signoff run signoff/core.toml`).
 The list of what is still open, with reasons, is `signoff/pending`.
@@ -98,21 +101,27 @@ make && signoff run signoff/falmix.toml
 ```
 
 `bash .ci/run` does both, runs the unit tests (`make test`) and prints `signoff/pending`. On a
-clean clone with 8 cores and an empty HOME it took 59 min 51 s (256 min of CPU): 48.6 min of
-benches, whose critical path is the two transistor two-tones (1960 s at tt and 2084 s at ss_hot
-on the loaded machine), then 9.1 min of planted faults, most of it the trim search on 10 samples.
-This is twice the 30 minutes that CI aims at. One run of each bench at tt took: `twotone` 1710 s
-alone and about 2000 s beside the others, `iip2check` 968 s a sample, `tone` 559 s, `model`
-341 s a corner, `cm` 188 s, `startup` 169 s, `trim` 164 s a sample, `gain` 86 s, `kick` 7 s, and
-`stb`, `op` and `noise` about a second each.
+clean clone with 8 cores and an empty HOME it took 54 min 40 s (252 min of CPU): about 2 min for
+the build, the unit tests and `signoff/core.toml`, 44.7 min of `signoff/falmix.toml` benches,
+whose critical path is the two transistor two-tones (about 33 minutes each beside the other
+runs), then 8.1 min of planted faults, most of it the trim search on 10 samples. This is almost
+twice the 30 minutes that CI aims at. One run of each bench at tt took, on the earlier core:
+`twotone` 1710 s alone, `iip2check` 968 s a sample, `tone` 559 s, `model` 341 s a corner, `cm`
+188 s, `startup` 169 s, `trim` 164 s a sample, `gain` 86 s, `kick` 7 s, and `stb`, `op` and
+`noise` about a second each.
 
 While designing, one bench at one corner runs with
 `make && signoff sim signoff/falmix.toml gain --corner tt`. A transistor two-tone at any corner,
 which takes about 30 minutes on the extracted core, runs with `make twotone-CORNER` (for example
 `make twotone-ss_hot`), and all five with `make twotone-all`. `make rfpath-pdhc` compares the RF
 path with and without the PDHC at every corner, `make twotone-compare` compares the whole mixer
-with and without it at tt by output IP3, and `make crossings` runs the short benches at the
-crossings of the ranges. `make trim-sweep` runs every trim code through the model on the 10
+with and without it at tt by output IP3, and `make crossings` runs the short benches, start-up
+and `cm` at the other crossings of the ranges on the extracted core. `make twotone-range` runs the
+ss_hot two-tone at the top of the IREF and VCM ranges (22 uA, 0.725 V). `make rc-check` checks the
+drawn core's wiring: it runs `op` and a closed-loop trim deck on signoff's RC extraction of the core
+and on the capacitance-only one at ss_hot, ff_hot and ss_hot_bcs, and prints the differences
+against their targets. `make rc-gain` runs the gain bench on the RC extraction at ff_hot, which
+takes about an hour. `make trim-sweep` runs every trim code through the model on the 10
 mismatch samples, and `make datasheet` draws the datasheet's plots from the last sign-off run
 (it needs matplotlib, which CI does not install because CI does not draw them).
 

@@ -21,12 +21,18 @@ the opposite X node and biased at VBA, a diode-connected replica fed from IREF, 
 in weak inversion at about 13 uA mean with the LO running. Driven from the opposite side, its
 third-order current opposes that of the gm pair. Because the running LO lifts the X nodes, the
 gates take their DC level from VBA and not from the X nodes. In this design the IF swing, not the
-transconductor, bounds IIP3, and the PDHC pair changes the model's IIP3 at equal gain by -0.04 to
-+0.01 dB over the corners.
+transconductor, bounds IIP3, and the PDHC pair changes the model's IIP3 at equal gain by -0.02 to
++0.07 dB over the corners.
 
 The drawn unit is the core (gm, PDHC pair, quad and load), laid out with a common-centroid quad
 and measuring 195.9 x 217.7 um. The RF termination, LO buffer, common-mode loop and bias stay as
-schematics.
+schematics. Every joint and strap that carries current is sized from its current at 85 C against
+the kit's current-density limits, VDD and VSS run on TopMetal1, and gm's ground is 0.36 ohm
+(1.1 mV at 3.1 mA). The core brings out GMSENSE, a sense wire from the middle of gm's source
+plate, on which the bias block's VB replica takes its source, so that the remaining ground drop
+is not a bias error. The sign-off simulates the capacitance-only extraction. The wiring's
+resistance is checked by `make rc-check` on signoff's RC extraction (design notes, Wiring of the
+drawn core).
 
 ![Drawn core](core.png)
 
@@ -81,39 +87,39 @@ and -40 C, bcs resistors and capacitors). Unless another command is named, the r
 
 | figure | limit | result | source | run (bench, corners) |
 |---|---|---|---|---|
-| Conversion gain, 50 MHz IF | at least 6 dB | 7.39 dB (ff_hot) to 9.69 dB (ss_cold), 9.00 dB at tt | extracted | `gain`, five corners |
-| Conversion gain at ff_hot and 1.08 V | at least 6 dB | 6.84 dB | extracted | `gain`, ff_hot at 1.08 V |
-| Conversion gain, 500 kHz IF | reported | 9.31 dB | extracted | `tone`, tt |
-| 500 kHz IF tone over every other component from 50 kHz to 5 MHz | at least 40 dB | 64.8 dB | extracted | `tone`, tt |
-| 50 MHz IF tone over every other IF component | at least 40 dB | 75.1 dB (ss_cold) to 92.7 dB | extracted | `gain`, five corners |
-| IF common mode, LO running | 0.65 to 0.75 V | 0.702 to 0.706 V | extracted | `cm`, five corners |
-| IF common mode 1.5 us after power-up | 0.65 to 0.75 V | 0.702 to 0.706 V | extracted | `startup`, five corners |
-| CMFB phase margin | at least 55 deg | 80.1 deg (ss_cold) to 81.7 deg | extracted | `stb`, five corners |
-| CMFB unity-gain frequency | at least 5 MHz | 12.9 MHz (ff_hot) to 16.6 MHz | extracted | `stb`, five corners |
+| Conversion gain, 50 MHz IF | at least 6 dB | 7.77 dB (ff_hot) to 10.01 dB (ss_cold), 9.35 dB at tt | extracted | `gain`, five corners |
+| Conversion gain at the crossing corner | at least 6 dB | 6.80 dB, and 6.23 dB with IREF at 18 uA | extracted | `gain`, ss_hot_bcs |
+| Conversion gain at ff_hot and 1.08 V | at least 6 dB | 7.20 dB | extracted | `gain`, ff_hot at 1.08 V |
+| 500 kHz IF tone over every other component from 50 kHz to 5 MHz | at least 40 dB | 70.9 dB | extracted | `tone`, tt |
+| 50 MHz IF tone over every other IF component | at least 40 dB | 73.8 dB (ss_cold) to 91.9 dB | extracted | `gain`, five corners and ss_hot_bcs |
+| IF common mode, LO running | 0.65 to 0.75 V | 0.702 to 0.706 V | extracted | `cm`, five corners and ss_hot_bcs |
+| IF common mode 1.5 us after power-up | 0.65 to 0.75 V | 0.702 to 0.706 V | extracted | `startup`, five corners and ss_hot_bcs |
+| IF common mode after a 10 mV VCM step, LO running | reported | overshoot at most 0.4%, 2% settling within 45 ns | extracted | `cm`, five corners and ss_hot_bcs |
+| CMFB phase margin | at least 55 deg | 80.1 deg (ss_cold) to 83.0 deg | extracted | `stb`, five corners and ss_hot_bcs |
+| CMFB unity-gain frequency | at least 5 MHz | 10.9 MHz (ss_hot_bcs) to 16.1 MHz, 11.6 MHz at ff_cold | extracted | `stb`, five corners and ss_hot_bcs |
 | Power from VDD | at most 10 mW | 6.67 mW | extracted | `gain`, tt |
-| IIP3, transistor two-tone | at least -3 dBm | +3.49 dBm at tt, +1.83 dBm at ss_hot | extracted | `twotone`, tt and ss_hot |
-| IIP3, transistor two-tone, other corners | at least -3 dBm | +2.65 dBm (ss_cold), +3.93 dBm (ff_hot), +4.85 dBm (ff_cold) | extracted | `make twotone-CORNER`, bench `twotone` |
-| IIP2, transistor two-tone at code 15, no mismatch | reported | 61.65 dBm | extracted | `twotone`, tt |
-| IIP3 of the RF path with the PDHC coupled over the PDHC held, -20 dBm tones | reported | +0.20 to +0.54 dB | schematic | `make rfpath-pdhc`, five corners |
-| The same with -26 dBm tones | reported | -1.24 dB (ss_cold) to +0.43 dB | schematic | `make rfpath-pdhc`, five corners |
-| Output IP3 of the whole mixer with the PDHC coupled over the PDHC held | reported | +0.25 dB (6.77 against 6.52 dBV) | schematic | `make twotone-compare`, tt |
-| DSB noise figure at 500 kHz, estimate | at most 14 dB (stretch) | 13.1 dB (ff_cold) to 18.4 dB (ss_hot), 16.3 dB at tt, missed | extracted | `noise`, five corners |
-| Mismatch, 10 fixed-seed samples | IF common mode within 25 mV of 0.7 V, margins at least 50 mV, phase margin at least 60 deg, kick residual at most 1 mV | 0.702 to 0.706 V, saturation margin at least 107.9 mV, phase margin at least 79.9 deg, X-node kick residual at most 0.41 uV | extracted | `op`, `stb` and `kick`, tt samples 1 to 10 |
-| IIP3 (model) | at least -3 dBm | +2.28 dBm (ss_cold) to +7.64 dBm, +6.02 dBm at tt | model | `model`, five corners |
-| IIP2 after trim (model), worst sample | at least 55 dBm | 70.26 dBm (sample 1) to 79.95 dBm, codes 8 to 22 | model | `trim`, tt samples 1 to 10 |
-| IIP2 before trim (model), code 15 | at least 55 dBm (stretch) | 46.38 dBm (sample 4) to 62.50 dBm, missed on 7 samples | model | `trim`, tt samples 1 to 10 |
-| IIP2, transistor two-tone at code 15 and at the model's code | at least 55 dBm (stretch) | sample 1: 54.72 dBm, and 68.38 dBm at code 21; sample 2: 61.44 dBm, and 58.27 dBm at code 14 | extracted | `iip2check`, tt samples 1 and 2, tones 2.05 and 2.0504 GHz against 2.0 GHz |
-| Input 1 dB compression (model) | at least -12 dBm (stretch) | -5.41 dBm (ss_hot) to -3.33 dBm | model | `model`, five corners |
-| Model gain against the transistors | at most 1 dB | 0.07 to 0.24 dB (ss_hot) | model and extracted | `model`, five corners |
-| PDHC share of the model IIP3 | at least 0.01 dB (project row) | -0.04 dB (ff_hot) to +0.01 dB, missed | model | `model`, five corners |
+| IIP3, transistor two-tone | at least -3 dBm | +3.39 dBm at tt, +1.39 dBm at ss_hot | extracted | `twotone`, tt and ss_hot |
+| IIP3 of the RF path with the PDHC coupled over the PDHC held, -20 dBm tones | reported | +0.20 to +0.54 dB | schematic | `make rfpath-pdhc`, five corners, R_D of 4.2 kohm |
+| The same with -26 dBm tones | reported | -1.24 dB (ss_cold) to +0.43 dB | schematic | `make rfpath-pdhc`, five corners, R_D of 4.2 kohm |
+| Output IP3 of the whole mixer with the PDHC coupled over the PDHC held | reported | +0.25 dB (6.77 against 6.52 dBV) | schematic | `make twotone-compare`, tt, R_D of 4.2 kohm |
+| DSB noise figure at 500 kHz, estimate | at most 14 dB (stretch) | 12.86 dB (ff_cold) to 18.60 dB (ss_hot_bcs), 15.95 dB at tt, missed | extracted | `noise`, five corners and ss_hot_bcs |
+| IF common mode and margins at the ends of the IREF and VCM ranges | within 25 mV of VCM, margins at least 50 mV | within 5.4 mV of VCM, margin at least 72.5 mV | extracted | `op` and `cm`, ff_cold and ss_hot |
+| Mismatch, 10 fixed-seed samples | IF common mode within 25 mV of 0.7 V, margins at least 50 mV, phase margin at least 60 deg, kick residual at most 1 mV | 0.702 to 0.706 V, saturation margin at least 107.9 mV, phase margin at least 80.1 deg, X-node kick residual at most 0.11 uV | extracted | `op`, `stb` and `kick`, tt samples 1 to 10 |
+| IIP3 (model) | at least -3 dBm | +1.75 dBm (ss_cold) to +7.62 dBm, +5.88 dBm at tt | model | `model`, five corners and ss_hot_bcs |
+| IIP2 after trim (model), worst sample | at least 55 dBm | 70.31 dBm (sample 5) to 95.85 dBm, codes 16 to 26 | model | `trim`, tt samples 1 to 10 |
+| IIP2 before trim (model), code 15 | at least 55 dBm (stretch) | 43.34 dBm (sample 2) to 60.96 dBm, missed on 6 samples | model | `trim`, tt samples 1 to 10 |
+| IIP2, transistor two-tone at code 15 and at the model's code | at least 55 dBm (stretch) | sample 1: 50.44 dBm, and 48.97 dBm at code 17; sample 2: 69.15 dBm, and 49.18 dBm at code 26 | extracted | `iip2check`, tt samples 1 and 2, tones 2.05 and 2.0504 GHz against 2.0 GHz |
+| Input 1 dB compression (model) | at least -12 dBm (stretch) | -5.67 dBm (ss_hot) to -3.32 dBm | model | `model`, five corners and ss_hot_bcs |
+| Model gain against the transistors | at most 1 dB | 0.07 to 0.25 dB (ss_hot) | model and extracted | `model`, five corners and ss_hot_bcs |
+| PDHC share of the model IIP3 | at least 0.01 dB (project row) | -0.02 dB (ss_cold) to +0.07 dB, missed at three corners | model | `model`, five corners and ss_hot_bcs |
 
 The noise figure misses its stretch limit. The load PMOS flicker noise and R_D dominate the
-estimate. The model's IIP3 reads 1.4 to 2.8 dB above the transistor two-tones at tt, ss_hot,
-ff_hot and ff_cold and 0.4 dB below at ss_cold, because it leaves out the dependence of the
-conversion on the IF swing. Before trim the model and the transistors agree within 2 dB on
-sample 2 and differ by 7 dB on sample 1. After trim the transistors keep 58 dBm or more, while
-the model predicts 70 dB or more, so a mechanism that the model leaves out sets the trimmed
-IIP2 of the transistors.
+estimate. The model's IIP3 reads 2.5 dB above the transistor two-tone at tt and 1.2 dB above at
+ss_hot, because it leaves out the dependence of the conversion on the IF swing. On both checked
+samples the model's trim code leaves the transistors near 49 dBm, worse than at code 15, so the
+model does not yet stand for the transistors' IM2 and the trimmed IIP2 of the transistors is not
+shown. On the drawn core the trim codes of the 10 samples lie between 16 and 26, above the
+balanced code 15, so the range left above the highest code is 5 codes.
 
 ### How the figures are measured
 
@@ -192,12 +198,12 @@ reasons below.
 |---|---|---|
 | process and devices | 0.13 um bulk CMOS, nfet and pfet with V_t,sat of 340 mV, RP poly resistors, MIM capacitors, spiral inductor | SG13G2 sg13_lv MOS with V_th near 0.5 V at 0.13 um, rsil, rppd, cap_cmim, no inductor |
 | LO | 2.5 dBm | 0 dBm |
-| load | R_L of 205 ohm with PMOS load devices and a CMFB loop | rsil R_L of 750 ohm, degenerated PMOS 1260/0.3 um, R_D of 4.2 kohm across the pins, fast CMFB |
+| load | R_L of 205 ohm with PMOS load devices and a CMFB loop | rsil R_L of 750 ohm, degenerated PMOS 1260/0.3 um, R_D of 5.2 kohm across the pins, fast CMFB |
 | LC tank on the switching pairs | 12 nH | none |
 | dynamic current injection | yes | none |
 | IIP2 | 55.5 dBm untrimmed, with 5 mV of switch V_T offset and 0.5% of R_L mismatch | 46.4 to 62.5 dBm untrimmed and 70.3 dBm or more after the 5-bit load-balance trim (model, 10 mismatch samples) |
-| conversion gain | 10.2 dB, 9.3 to 14.9 dB over its corners | 7.39 to 9.69 dB (extracted) |
-| IIP3 | 10.9 dBm with 1 MHz tone spacing, 4.4 to 11.7 dBm over its corners | +1.83 to +4.85 dBm (extracted, transistor two-tones) |
+| conversion gain | 10.2 dB, 9.3 to 14.9 dB over its corners | 6.80 to 10.01 dB (extracted, with the crossing corner) |
+| IIP3 | 10.9 dBm with 1 MHz tone spacing, 4.4 to 11.7 dBm over its corners | +1.39 dBm at ss_hot and +3.39 dBm at tt (extracted, transistor two-tones) |
 | DSB noise figure at 500 kHz | 12 dB | 13.1 to 18.4 dB (extracted, estimate) |
 | power | 5.3 mW | 6.67 mW |
 
@@ -247,15 +253,17 @@ degeneration.
 two-tone at ss_hot gave -4.86 dBm, because two -20 dBm tones swung each IF pin by 0.18 V, more
 than either side of the pins had room for. R_D across the IF pins lowers the differential gain
 without carrying common-mode current, so the common-mode loop, the PMOS share and the trim are
-unchanged while the swing on both sides falls. With R_D of 4.2 kohm the extracted gain is 7.39 to
-9.69 dB and the transistor IIP3 is +1.83 dBm at ss_hot. R_D is chosen from ff_hot, where the gain
-is lowest, and ss_hot, where the swing is largest, together.
+unchanged while the swing on both sides falls. R_D is chosen from the corners where the gain is
+lowest (ff_hot and the crossing corner ss_hot_bcs, at the low end of IREF) and ss_hot, where the
+swing is largest, together. It went from 4.2 to 5.2 kohm so that the crossing corner keeps 6 dB
+with 18 uA of IREF. The extracted gain is now 6.80 to 10.01 dB and the transistor IIP3 +1.39 dBm
+at ss_hot, where the load PMOS keeps 49.5 mV beyond V_DSsat at the two-tone's peak.
 
 ## Model
 
 The model (`model/falmix.va`, compiled with OpenVAF) is used for the records too long for the
 transistors: IIP3 at every corner, P1dB and the trim search. Its gain agrees with the
-transistors within 0.24 dB at every corner. Write v = (V(RFP) - V(RFN))/2 for the
+transistors within 0.25 dB at every corner. Write v = (V(RFP) - V(RFN))/2 for the
 RF voltage on one side and v_LO = V(LOP) - V(LON). Then
 
 ```

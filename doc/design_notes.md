@@ -209,8 +209,8 @@ schematic core at ss, 85 C and 1.08 V with bcs resistors and capacitors, where r
 the rsil R_L are both at their lowest while gm is slow. signoff lets a corner set its passives
 apart from its transistors, so this case is now the corner `ss_hot_bcs` of `signoff/falmix.toml`,
 and every row without its own corner list runs there. With R_D at 5.2 kohm and the extracted core
-(`signoff sim signoff/falmix.toml gain --corner ss_hot_bcs`) the gain is 6.78 dB at 20 uA of IREF
-and 6.20 dB at 18 uA, and the PDHC mean current 9.04 uA. Both miss their targets (7 dB, 10 uA)
+(bench `gain` in the CI run) the gain is 6.80 dB at 20 uA of IREF and 6.23 dB at 18 uA, and the
+PDHC mean current 9.08 uA. Both miss their targets (7 dB, 10 uA)
 and are listed in `signoff/pending`.
 
 **stb and kick forced the quad gates.** Both benches held LOQP and LOQN with B sources beside
@@ -236,6 +236,18 @@ rerun of 10 samples (548 s, after the benches) came on top of the 115 CPU minute
 landing, and with eight runs sharing eight cores the two transistor two-tones took 1960 and
 2084 s instead of 1710 s. The run is twice the 30 minutes that CI aims at. The two-tones are the
 critical path, and the faults run only after every bench has finished.
+
+**CI took 54 min 40 s with the crossing corner and the range rows.** The clean-clone run of
+`bash .ci/run` used 252 CPU minutes on 8 cores. `signoff/falmix.toml` spent 44.7 min on its
+benches, with the two transistor two-tones as the critical path, and 8.1 min on the faults. The
+crossing corner and the range rows add runs, but the CPU time stayed near the last landing's
+256 minutes, and the two-tones still set the wall time.
+
+**Trim codes shifted upward on the rewired core.** The trim search on the rewired core chose
+codes 16 to 26 on the 10 samples against 8 to 22 before, and the untrimmed IIP2 of the samples
+changed. The new extraction lists the devices in another order, so each fixed-seed sample most
+likely draws its mismatch onto other devices, which was not checked. The upward shift of the
+whole set was not traced. The highest code leaves 5 codes of range.
 
 ## Wiring of the drawn core
 
@@ -305,9 +317,11 @@ extraction's tie of GMSENSE to VSS as an unreadable line, and keeps it as writte
 
 **RC gain 0.9 dB below the C extraction.** The gain transient on the RC extraction at ff_hot
 (55 minutes, on the rewired core before its last trim wiring changes and with R_D at 4.2 kohm)
-gave 6.51 dB against 7.43 dB on the C extraction, and 5.97 dB at 1.08 V. The 1.6% lower supply
-current explains about 0.15 dB. About 40 ohm of gate and poly wiring on each gm and quad gate and
-3 to 5 ohm on the X nodes were found in the RC netlist, and neither accounts for the rest, so the
+gave 6.51 dB against 7.43 dB on the C extraction, and 5.97 dB at 1.08 V. With R_D at 5.2 kohm and
+the final trim wiring, before the X path's extra cuts, `make rc-gain` gave 6.85 dB against 7.74 dB
+(58 minutes), with the LO swing at 0.526 V against 0.541 V. The 1.6% lower supply current
+explains about 0.15 dB. About 40 ohm of gate and poly wiring on each gm and quad gate and 3 to
+5 ohm on the X nodes were found in the RC netlist, and neither accounts for the rest, so the
 cause is open.
 
 ## Ranges of IREF and VCM
@@ -321,8 +335,11 @@ only 39 uA. R_L was not lengthened, because that would take the PMOS margin at s
 
 **Gain of 5.85 dB at the crossing with 18 uA.** A low IREF lowers gm and the LO swing, and at
 ss_hot_bcs the gain fell below the specification's 6 dB. R_D went from 32 to 40 um (4.2 to
-5.2 kohm), which gives 6.20 dB there. It costs the ss_hot two-tone 0.35 dB of IIP3 (+1.48 against
-+1.83 dBm) and leaves its PMOS margin at 50.04 mV against 55.7 mV. The LO swing at 18 uA is
+5.2 kohm), which gives 6.23 dB there on the rewired core (CI run). It costs the ss_hot two-tone
+IIP3 (+1.39 against +1.83 dBm in CI) and leaves the load PMOS 49.5 mV beyond V_DSsat at the
+two-tone's peak against 55.7 mV, 0.5 mV short of the 50 mV that the design holds elsewhere. The
+miss is listed, because the gain at the crossing is the specification's limit while the margin is
+the architecture's budget. The LO swing at 18 uA is
 0.477 V there, below the 0.5 V of the LO swing row, which runs at 20 uA.
 
 **PMOS margin at the two-tone peak at the range end.** With 22 uA and VCM of 0.725 V at ss_hot
