@@ -185,7 +185,7 @@ another run is named, the results below come from ``signoff sim signoff/falmix.t
    * - DR18
      - The model's loop needs DC gain and pole from ``stb``.
      - minor
-     - Model issue.
+     - The model's loop takes both from a loop-gain run.
      - ``model`` and ``trim`` fit T0 and the pole from a loop-gain run (``benches/fit/loop.sp``) at each corner and sample.
    * - DR19
      - The PMOS reaches triode at the IF peaks at ss_hot.
