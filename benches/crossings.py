@@ -74,8 +74,8 @@ def main():
                 if error:
                     failed = True
                     print(f"{case} {bench}: FAILED, {error}", flush=True)
-                else:
-                    print(f"{case} {bench}: " + ", ".join(f"{k}={v:.4g}" for k, v in figures.items()), flush=True)
+                    continue
+                print(f"{case} {bench}: " + ", ".join(f"{k}={v:.4g}" for k, v in figures.items()), flush=True)
                 (FOLDER / f"{case}-{bench}" / "figures.txt").write_text(
                     "".join(f"{k} = {v}\n" for k, v in figures.items()))
     return 1 if failed else 0

@@ -127,20 +127,22 @@ def check_rest():
 
 def simulate(config, bench, corner, kind):
     out = FOLDER / f"{kind}-{bench}-{corner}"
+    # Pin IREF and VCM to their nominal values, so that the range rows on op add no runs
     command = ["signoff", "sim", "-j", "1", str(config.relative_to(ROOT)), bench, "--corner", corner,
-               "--samples", "0", "--out", str(out.relative_to(ROOT))]
+               "--samples", "0", "--at", "iref=20e-6", "--at", "vcm=0.7", "--out", str(out.relative_to(ROOT))]
     print(f"rccheck: running {bench} at {corner} on the {kind.upper()} extraction", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (FOLDER / f"{kind}-{bench}-{corner}.log").write_text(result.stdout + result.stderr)
-    log = out / "spec" / bench / corner / "run.log"
-    if result.returncode != 0 or not log.exists():
+    runs = sorted((out / "spec" / bench).glob(f"{corner}*/run.log"))
+    if result.returncode != 0 or len(runs) != 1:
         raise CheckError(f"{' '.join(command)} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    log = runs[0]
     text = log.read_text(errors="replace")
 
     # Refuse an operating point that fell back to a transient one
     if re.search(r"transient op", text, re.I):
         raise CheckError(f"{log.relative_to(ROOT)}: the operating point fell back to a transient one")
-    summary = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}:")]
+    summary = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
     if not summary or re.search(r"\berror\b", summary[0], re.I):
         raise CheckError(f"{bench} at {corner} on {kind.upper()}: {summary[0] if summary else 'no figures'}")
     figures = {}

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from falmix.intercept import available_power_dbm, iip2_dbm, iip3_dbm, open_peak_for_dbm
-from falmix.noise import device_totals, read_ascii_raw, rf_split, running_split
+from falmix.noise import device_totals, read_ascii_raw, rf_split
 from falmix.records import RecordError, read_record
 from falmix.tones import clean_ratio_db, tone_amplitudes
 
@@ -106,24 +106,17 @@ def test_time_going_back_fails(tmp_path):
 NOISE_GROUPS = (["rgp", "rgn"], [".xcore.xgm."], [".xcore.xload."])
 
 
-def test_noise_split_takes_gm_white_and_load_at_the_if(noise_cases):
-    vectors = read_ascii_raw(noise_cases / "noise_split.raw")
-    nf_db, shares = running_split(vectors, *NOISE_GROUPS, source_fraction=0.5)
-    # Source 1, ahead 4 (white) + 1 (termination), behind 4, in units of 1e-18 V^2/Hz
-    assert nf_db == pytest.approx(10 * math.log10(10 * math.pi ** 2 / 8), abs=0.01)
-    assert shares["ahead"] == pytest.approx(0.5, abs=1e-3)
-    assert shares["behind"] == pytest.approx(0.4, abs=1e-3)
-
-
 def test_noise_generator_parts_are_not_counted_twice(noise_cases):
     totals = device_totals(read_ascii_raw(noise_cases / "noise_split.raw"))
     assert sorted(totals) == ["n.xcore.xgm.xm1.nsg13_lv_nmos", "n.xcore.xload.xmpp.nsg13_lv_pmos", "rgn", "rgp"]
 
 
-@pytest.mark.parametrize("name", ["noise_cut.raw", "noise_stray.raw"])
-def test_damaged_noise_summary_fails(noise_cases, name):
-    with pytest.raises(RecordError):
-        running_split(read_ascii_raw(noise_cases / name), *NOISE_GROUPS, source_fraction=0.5)
+@pytest.mark.parametrize("name, message", [("noise_cut.raw", "values where"),
+                                           ("noise_stray.raw", "belongs to no group")])
+def test_damaged_noise_summary_fails(noise_cases, name, message):
+    rf = read_ascii_raw(noise_cases / "noise_rf.raw")
+    with pytest.raises(RecordError, match=message):
+        rf_split(read_ascii_raw(noise_cases / name), rf, *NOISE_GROUPS, [".xcore.xgm."])
 
 
 RF_GROUPS = (["rsrcp", "rsrcn"], [".xrfin.", ".xcore.xgm."], [".xcore.xload."])

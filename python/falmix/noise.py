@@ -117,27 +117,6 @@ def _figure(powers):
     return nf_dsb_db, {group: power / whole for group, power in powers.items()}
 
 
-def running_split(vectors, source, ahead, behind, source_fraction=1.0, if_index=0, white_index=1):
-    """DSB noise figure with sources ahead of the quad taken white and those behind at the IF.
-
-    source, ahead and behind are lists of name fragments; a device matches the first group
-    that holds one of its fragments. source_fraction is the part of the source resistors'
-    noise that the signal source makes; the rest counts ahead of the quad. Returns
-    (nf_dsb_db, shares) where shares maps each group to its part of the output noise power.
-    """
-    groups = _grouped(vectors, source, ahead, behind, if_index)
-
-    # Ahead of the quad only the white part survives: scale the white point by the source's gain
-    source_if = _power(groups["source"], if_index)
-    gain_ratio = source_if / _power(groups["source"], white_index)
-    powers = {
-        "source": source_if * source_fraction,
-        "ahead": _power(groups["ahead"], white_index) * gain_ratio + source_if * (1 - source_fraction),
-        "behind": _power(groups["behind"], if_index),
-    }
-    return _figure(powers)
-
-
 def rf_split(low, rf, source, ahead, behind, reference, part="_idid", if_index=0, white_index=1):
     """DSB noise figure where the RF input blocks the source below RF.
 
@@ -145,7 +124,8 @@ def rf_split(low, rf, source, ahead, behind, reference, part="_idid", if_index=0
     Sources ahead of the quad are compared with the source at RF. The source's RF output is
     carried to the IF by the ratio, white point over RF, of the thermal channel noise (generator
     part) of the reference devices, which enter at the X nodes as the signal current does.
-    Sources behind the quad are taken at the IF. Returns (nf_dsb_db, shares) as running_split.
+    Sources behind the quad are taken at the IF. Returns (nf_dsb_db, shares), where shares maps
+    each group to its part of the output noise power.
     """
     # IF below the white point below RF
     try:

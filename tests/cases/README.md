@@ -16,8 +16,8 @@ record (a header of column names, then one row a time point) with an uneven time
 
 The noise tests write three ASCII noise summaries with `noise_cases()` of `make_cases.py` into a
 temporary folder as they start, so none is committed: `noise_split.raw` (source resistors, one gm
-device with its flicker part and one load device at 500 kHz and 20 MHz, whose split gives
-F = 10), `noise_cut.raw` (the same cut short by two values) and `noise_stray.raw` (the same with a
+device with its flicker part and one load device at 500 kHz and 20 MHz, on which the parts of
+a device are told from whole devices), `noise_cut.raw` (the same cut short by two values) and `noise_stray.raw` (the same with a
 device that belongs to no group). For the bench with the RF input, `noise_low.raw` and `noise_rf.raw`
 hold the IF and white points and the RF point of a circuit whose source is blocked below RF and
 whose gm device has a thermal part (split F = 12). `noise_rf_cut.raw` is the RF point cut short and
