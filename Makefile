@@ -156,11 +156,6 @@ model-check: build/model/falmix.osdi build/model/.spiceinit
 	grep -E '^ifcm_mean_v' build/model/model_check.log
 	python3 benches/blocks/model_check.py
 
-# Recorded long run: every trim code by a model run on the 10 mismatch samples, against the search
-.PHONY: trim-sweep
-trim-sweep: all
-	FALMIX_TRIM_SWEEP=1 signoff sim signoff/falmix.toml trim --corner tt --samples 10 --out build/signoff/trim-sweep
-
 # Datasheet plots from the records of the last `signoff run signoff/falmix.toml`. Only the model
 # runs here (its two-tones at tt, in build/datasheet), never a transistor bench.
 .PHONY: datasheet

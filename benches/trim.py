@@ -1,49 +1,52 @@
 #!/usr/bin/env python3
-"""falmix trim search on one mismatch sample: fit, model IM2 at three codes, confirm the best."""
+"""falmix trim sweep on one mismatch sample: fit, model IM2 at every code, keep the least."""
 
 import json
-import os
 import pathlib
 import sys
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from falmix import model  # noqa: E402
 from falmix.blockruns import Workspace  # noqa: E402
-from falmix.trim import pick_least, search  # noqa: E402
+from falmix.sweep import run_codes, trim_steps  # noqa: E402
+from falmix.trim import fit_affine, least_of_sweep, search  # noqa: E402
 
+started = time.time()
 workspace = Workspace()
 vcm = model.corner_values()["vcm"]
 
 # Fit this sample at the balanced code
 parameters, _, shares, _ = model.fit_corner(workspace, levels=model.SAMPLE_LEVELS_DBM, held=False)
+print(f"fit done after {time.time() - started:.0f} s", flush=True)
 
+# Model two-tone at every code in one run, and the least IM2 of the 32
+runs = run_codes(workspace, parameters, shares, vcm)
+print(f"sweep done after {time.time() - started:.0f} s", flush=True)
+magnitudes = [abs(run["im2_phasor"]) for run in runs]
+chosen = least_of_sweep(magnitudes)
 
-def at_code(code):
-    return model.twotone(workspace, f"code{code}", dict(parameters, share=shares[code]), vcm)
+# The three-point search of a real die, read from the same runs
+searched = search(lambda code: runs[code])
+alpha, beta, residual = fit_affine(range(32), [run["im2_phasor"] for run in runs])
+print(f"affine residual {residual:.3g}")
 
+# Trim step and range from the shares
+steps = trim_steps(shares)
 
-# Model IM2 at three codes, the least of the affine fit over all 32, its neighbours confirmed
-result = search(at_code)
-runs, alpha, beta = result["runs"], result["alpha"], result["beta"]
-predicted, chosen = result["predicted"], result["chosen"]
-print(f"affine residual {result['residual']:.3g}")
-
-# Recorded sweep (make trim-sweep): every code by a model run, against the search
-if os.environ.get("FALMIX_TRIM_SWEEP"):
-    for code in range(32):
-        if code not in runs:
-            runs[code] = at_code(code)
-    swept = pick_least({code: abs(runs[code]["im2_phasor"]) for code in range(32)})
-    print(f"sweep_code = {swept}")
-    print(f"sweep_iip2_dbm = {runs[swept]['iip2']:.2f}")
-
-print(f"predicted_code = {predicted}")
 print(f"trim_code = {chosen}")
 print(f"iip2_dbm = {runs[chosen]['iip2']:.2f}")
 print(f"iip2_untrimmed_dbm = {runs[model.BALANCED_CODE]['iip2']:.2f}")
+print(f"search_code = {searched['chosen']}")
+print(f"search_iip2_dbm = {runs[searched['chosen']]['iip2']:.2f}")
+print(f"trim_lsb_pct = {steps['lsb_pct']:.4f}")
+print(f"trim_range_low_pct = {steps['range_low_pct']:.3f}")
+print(f"trim_range_high_pct = {steps['range_high_pct']:.3f}")
 
-record = dict(parameters=parameters, shares=shares, predicted=predicted, chosen=chosen,
+# Keep the fit, the sweep and its affine fit for the datasheet
+record = dict(parameters=parameters, shares=shares, chosen=chosen, search_chosen=searched["chosen"],
               alpha=[alpha.real, alpha.imag], beta=[beta.real, beta.imag],
-              iip2={code: runs[code]["iip2"] for code in sorted(runs)})
+              iip2={code: run["iip2"] for code, run in enumerate(runs)},
+              im2=[[run["im2_phasor"].real, run["im2_phasor"].imag] for run in runs], steps=steps)
 (workspace.folder / "trim.json").write_text(json.dumps(record, indent=1, default=float))

@@ -59,6 +59,22 @@ def pick_least(magnitudes):
     return min(sorted(magnitudes), key=lambda code: magnitudes[code])
 
 
+def least_of_sweep(magnitudes):
+    """Code of the least IM2 magnitude over a sweep of all 32 codes, the lower code on a tie.
+
+    magnitudes holds one measured |IM2| a code, in code order from 0 to 31.
+    """
+    values = list(magnitudes)
+    if len(values) != 32:
+        raise FitError(f"{len(values)} magnitudes where the sweep has 32 codes")
+    for code, magnitude in enumerate(values):
+        if isinstance(magnitude, (bool, complex, str)) or not isinstance(magnitude, (int, float, np.floating, np.integer)):
+            raise FitError(f"code {code}: magnitude {magnitude!r} is not a number")
+        if not (math.isfinite(magnitude) and magnitude >= 0):
+            raise FitError(f"code {code}: magnitude {magnitude} is not a finite level")
+    return min(range(32), key=lambda code: values[code])
+
+
 def search(run_at, codes=SEARCH_CODES):
     """Code of least IM2: an affine fit over codes, then the predicted code and its neighbours run.
 
