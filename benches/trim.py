@@ -1,30 +1,33 @@
 #!/usr/bin/env python3
-"""falmix trim search on one mismatch sample: fit, model IM2 at three codes, confirm the best."""
+"""falmix trim on one mismatch sample: fit, model IM2 against the code, the least kept."""
 
 import json
 import os
 import pathlib
 import sys
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
 from falmix import model  # noqa: E402
 from falmix.blockruns import Workspace  # noqa: E402
-from falmix.trim import pick_least, search  # noqa: E402
+from falmix.trim import choose, pick_least  # noqa: E402
 
+started = time.monotonic()
 workspace = Workspace()
 vcm = model.corner_values()["vcm"]
 
-# Fit this sample at the balanced code
-parameters, _, shares, _ = model.fit_corner(workspace, levels=model.SAMPLE_LEVELS_DBM, held=False)
+# Fit this sample at the balanced code, then its leakage to loaded transistor two-tones
+parameters, _, shares, base = model.fit_corner(workspace, levels=model.SAMPLE_LEVELS_DBM, held=False)
+parameters, _ = model.fit_trim(workspace, parameters, shares, base, vcm)
 
 
 def at_code(code):
-    return model.twotone(workspace, f"code{code}", dict(parameters, share=shares[code]), vcm)
+    return model.twotone(workspace, f"code{code}", model.at_code(parameters, shares, code), vcm)
 
 
-# Model IM2 at three codes, the least of the affine fit over all 32, its neighbours confirmed
-result = search(at_code)
+# Model IM2 against the code, the least kept
+result = choose(at_code)
 runs, alpha, beta = result["runs"], result["alpha"], result["beta"]
 predicted, chosen = result["predicted"], result["chosen"]
 print(f"affine residual {result['residual']:.3g}")
@@ -42,6 +45,7 @@ print(f"predicted_code = {predicted}")
 print(f"trim_code = {chosen}")
 print(f"iip2_dbm = {runs[chosen]['iip2']:.2f}")
 print(f"iip2_untrimmed_dbm = {runs[model.BALANCED_CODE]['iip2']:.2f}")
+print(f"sample run time {(time.monotonic() - started) / 60:.1f} min")
 
 record = dict(parameters=parameters, shares=shares, predicted=predicted, chosen=chosen,
               alpha=[alpha.real, alpha.imag], beta=[beta.real, beta.imag],

@@ -24,6 +24,13 @@ module falmix_model(RFP, RFN, LOP, LON, IFP, IFN, VCM);
     parameter real vos_p = 0;
     parameter real vos_n = 0;
 
+    // Pair offsets move apart with the trim's DC current step, taken against the share
+    parameter real share_ref = 0.5 from (0:1);
+    parameter real offset_per_share = 0;
+
+    // Conversion against the pin swing, 1 + h2 v^2
+    parameter real h2 = 0;
+
     // IF pin loads
     parameter real b1 = 1e-3;
     parameter real b2 = 0;
@@ -63,8 +70,8 @@ module falmix_model(RFP, RFN, LOP, LON, IFP, IFN, VCM);
         end
     endfunction
 
-    real v_rf, v_lo, v_g, s_p, s_n, i_p, i_n;
-    real v_p, v_n, e, y;
+    real v_rf, v_lo, v_g, s_p, s_n, i_p, i_n, d_os;
+    real v_p, v_n, w_p, w_n, e, y;
 
     analog begin
         // Input terminations
@@ -77,16 +84,19 @@ module falmix_model(RFP, RFN, LOP, LON, IFP, IFN, VCM);
         i_p = gm_current(v_rf / 2, a1, a2, a3, a5);
         i_n = gm_current(-v_rf / 2, a1, a2, a3, a5);
 
-        // Switching pairs
-        v_g = lo_gain * v_lo;
-        s_p = tanh((v_g - vos_p) / vsw);
-        s_n = tanh((v_g - vos_n) / vsw);
-        I(IFP) <+ i_p * (1 + s_p) / 2 + i_n * (1 - s_n) / 2;
-        I(IFN) <+ i_p * (1 - s_p) / 2 + i_n * (1 + s_n) / 2;
-
-        // Pin loads
+        // Switching pairs, each pin's current scaled by its own swing
         v_p = V(IFP, VCM);
         v_n = V(IFN, VCM);
+        w_p = 1 + h2 * v_p * v_p;
+        w_n = 1 + h2 * v_n * v_n;
+        v_g = lo_gain * v_lo;
+        d_os = offset_per_share * (share - share_ref);
+        s_p = tanh((v_g - vos_p - d_os / 2) / vsw);
+        s_n = tanh((v_g - vos_n + d_os / 2) / vsw);
+        I(IFP) <+ w_p * (i_p * (1 + s_p) / 2 + i_n * (1 - s_n) / 2);
+        I(IFN) <+ w_n * (i_p * (1 - s_p) / 2 + i_n * (1 + s_n) / 2);
+
+        // Pin loads
         I(IFP) <+ load_current(v_p, v_low, v_high, b1, b2, b3, b4, b5);
         I(IFN) <+ load_current(v_n, v_low, v_high, b1, b2, b3, b4, b5);
 

@@ -145,3 +145,26 @@ def test_split_top_opens_the_loop_and_the_lo_path_only():
 def test_split_top_refuses_a_top_without_the_loop():
     with pytest.raises(ValueError, match="xcmfb"):
         split_top(TOP.replace("xcmfb", "xother"))
+
+
+def test_swing_term_from_offset_runs():
+    h2 = -0.8
+    reference = dict(fundamental=1e-4)
+    offsets = [(v, dict(fundamental=1e-4 * (1 + h2 * v * v))) for v in (0.08, 0.16)]
+    found, residual = modelfit.swing(reference, offsets)
+    assert found == pytest.approx(h2, rel=1e-9)
+    assert residual < 1e-9
+
+    # A doubled or sign-flipped term would miss by far more than this
+    assert abs(found - 2 * h2) > 0.5 and abs(found + h2) > 0.5
+
+
+@pytest.mark.parametrize("reference, offsets, message", [
+    (dict(fundamental=1e-4), [], "no tone run"),
+    (dict(fundamental=0.0), [(0.1, dict(fundamental=1e-4))], "positive level"),
+    (dict(fundamental=1e-4), [(0.0, dict(fundamental=1e-4))], "ratio"),
+    (dict(fundamental=1e-4), [(0.1, dict(fundamental=float("nan")))], "ratio"),
+])
+def test_swing_refuses_unusable_runs(reference, offsets, message):
+    with pytest.raises(RecordError, match=message):
+        modelfit.swing(reference, offsets)

@@ -12,7 +12,7 @@ CNEXTN IFN 0 1p
 RNEXT IFP IFN 20k
 
 .options method=gear reltol=1e-4
-.save v(IFP) v(IFN) v(RFSP) v(RFSN)
+.save v(IFP) v(IFN) v(RFSP) v(RFSN) v(VCTRL)
 
 * Settle, then the coherent window
 .tran 10p {stop} {save_from} 15p
@@ -23,6 +23,8 @@ set wr_vecnames
 run
 let ifd = v(IFP) - v(IFN)
 let emf = v(RFSP) - v(RFSN)
-wrdata iip2.dat ifd emf
+let ifcm = (v(IFP) + v(IFN)) / 2
+let vctrl = v(VCTRL)
+wrdata iip2.dat ifd emf ifcm vctrl
 .endc
 .end

@@ -18,6 +18,7 @@ set wr_vecnames
 run
 let ifd = v(IFP) - v(IFN)
 let emf = v(RFSP) - v(RFSN)
-wrdata twotone.dat ifd emf
+let ifcm = (v(IFP) + v(IFN)) / 2
+wrdata twotone.dat ifd emf ifcm
 .endc
 .end

@@ -2,11 +2,12 @@
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import modelfit
-from .blockruns import MODEL_DECKS, RunError, echoed
+from .blockruns import MODEL_DECKS, RunError, Workspace, echoed
 from .intercept import available_power_dbm, iip2_dbm, iip3_dbm, open_peak_for_dbm
 from .netlists import hold_pdhc
 from .records import read_record
@@ -14,6 +15,12 @@ from .tones import tone_amplitudes, tone_phasors
 
 BALANCED_CODE = 15
 FIT_LEVELS_DBM = (-30, -20, -14)
+
+# Pins held this far either side of their common mode for the swing term (V)
+SWING_OFFSETS = (0.08, 0.16)
+
+# Largest drift of VCTRL or the IF common mode between the two halves of the running window
+RUNNING_DRIFT = 1e-3
 
 # Two levels suffice on a mismatch sample, whose search needs a1 and a2 more than a3 and a5
 SAMPLE_LEVELS_DBM = (-26, -16)
@@ -25,6 +32,10 @@ SPECIFIED = dict(rf=(2.0e9, 2.0004e9), lo=1.9995e9, start=0.55e-6, length=10e-6)
 # Short plan for the transistor comparison: IM2 still at 400 kHz, a 2.5 us window after 0.3 us
 SHORT = dict(rf=(2.05e9, 2.0504e9), lo=2.0e9, start=0.3e-6, length=2.5e-6)
 TWOTONE_DBM = -20
+
+# Codes of the loaded transistor runs that fit the trim's leakage, and the offset probe (V)
+TRIM_FIT_CODES = (15, 23)
+OFFSET_PROBE = 2e-3
 
 # Gain runs: 2.05 GHz against 2.0 GHz, a 200 ns window after 0.3 us
 GAIN_START, GAIN_LENGTH = 0.3e-6, 0.2e-6
@@ -43,14 +54,25 @@ def termination(pin_amplitude, emf):
     return 100 * share / (1 - share)
 
 
+def running_point(text):
+    """VCTRL and the IF common mode from the running deck's log, refused if still settling."""
+    values = {}
+    for name in ("vctrl", "if_cm"):
+        values[name] = echoed(text, f"running_{name}")
+        drift = echoed(text, f"running_{name}_drift")
+        if not abs(drift) <= RUNNING_DRIFT:
+            raise RunError(f"{name} drifts {1e3 * drift:.3g} mV over the running window")
+    return values["vctrl"], values["if_cm"]
+
+
 def fit_corner(workspace, code=BALANCED_CODE, levels=FIT_LEVELS_DBM, held=True):
     """Block runs at this corner and sample, and the model parameters they give."""
     base = dict(corner_values(), code=code)
 
-    # Operating point with the loop closed
-    text = workspace.run("op.sp", "op", base)
-    base["vctrl"] = echoed(text, "op_vctrl")
-    base["if_cm"] = echoed(text, "op_if_cm")
+    # Operating point with the LO running and the loop closed
+    text = workspace.run("running.sp", "running", base)
+    base["vctrl"], base["if_cm"] = running_point(text)
+    print(f"running point: VCTRL {base['vctrl']:.4f} V, IF common mode {base['if_cm']:.4f} V", flush=True)
 
     # Switching pairs, loop, pin capacitance, load shares
     text = workspace.run("quad.sp", "quad", base, outputs=["quad.dat"])
@@ -66,17 +88,23 @@ def fit_corner(workspace, code=BALANCED_CODE, levels=FIT_LEVELS_DBM, held=True):
     load, r_d, (v_low, v_high) = modelfit.load(workspace.folder / "ifsweep_ifsweep.dat")
 
     # RF tones through rfin, gm and the PDHC, with the PDHC coupled and then held
+    def tone_run(name, level, offset=0.0, netlist=None):
+        workspace.run("rftones.sp", name, dict(base, rf1_dbm=level, rf2_dbm=level, if_offset=offset),
+                      netlist=netlist, outputs=["rftones.dat"])
+        return modelfit.read_tones(workspace.folder / f"{name}_rftones.dat")
+
     def tones(tag, netlist=None):
-        runs = []
-        for level in levels:
-            name = f"{tag}{-level}"
-            workspace.run("rftones.sp", name, dict(base, rf1_dbm=level, rf2_dbm=level),
-                          netlist=netlist, outputs=["rftones.dat"])
-            runs.append(modelfit.read_tones(workspace.folder / f"{name}_rftones.dat"))
-        return runs
+        return [tone_run(f"{tag}{-level}", level, netlist=netlist) for level in levels]
 
     coupled = tones("tones")
     gm, lo_gate = modelfit.transconductance(coupled, pairs.vsw)
+
+    # Conversion against the pin swing, at the lowest level with the pins held apart
+    lowest = int(np.argmin(levels))
+    swung = [(offset, tone_run(f"swing{round(1e3 * offset)}", levels[lowest], offset))
+             for offset in SWING_OFFSETS]
+    h2, swing_residual = modelfit.swing(coupled[lowest], swung)
+    print(f"swing term h2 {h2:.4g} /V^2, residual {100 * swing_residual:.2g}%", flush=True)
 
     # Pair offsets: mean from the DC sweeps, difference from the IM2 leakage with the LO running
     leak = modelfit.leakage(coupled)
@@ -87,7 +115,8 @@ def fit_corner(workspace, code=BALANCED_CODE, levels=FIT_LEVELS_DBM, held=True):
         r_lo=termination(np.mean([run["lo_pin"] for run in coupled]), LO_EMF),
         lo_gain=lo_gate / np.mean([run["lo_pin"] for run in coupled]),
         vsw=pairs.vsw, vos_p=vos_p, vos_n=vos_n,
-        r_d=r_d, c_l=c_l, t0=t0, fp=fp, share=shares[code], v_low=v_low, v_high=v_high,
+        r_d=r_d, c_l=c_l, t0=t0, fp=fp, share=shares[code], share_ref=shares[code], v_low=v_low,
+        v_high=v_high, h2=h2,
         **gm, **load)
 
     held_gm = None
@@ -96,6 +125,91 @@ def fit_corner(workspace, code=BALANCED_CODE, levels=FIT_LEVELS_DBM, held=True):
         netlist.write_text(hold_pdhc(workspace.netlist.read_text()))
         held_gm, _ = modelfit.transconductance(tones("held", netlist), pairs.vsw)
     return parameters, held_gm, shares, base
+
+
+def loaded_twotone(workspace, base, code, plan=SHORT, dbm=TWOTONE_DBM):
+    """Transistor two-tone at one code with the pins loaded and the loop closed, in its own folder."""
+    (rf1, rf2), lo = plan["rf"], plan["lo"]
+    own = Workspace(folder=workspace.folder / f"transistor{code}", header=workspace.header,
+                    netlist=workspace.netlist)
+    values = dict(base, code=code, rf1_dbm=dbm, rf2_dbm=dbm, rf1_hz=rf1, rf2_hz=rf2, lo_hz=lo,
+                  save_from=plan["start"] - 0.05e-6, stop=plan["start"] + plan["length"] + 0.05e-6)
+    own.run("iip2.sp", "transistor", values, outputs=["iip2.dat"])
+
+    # Drop the record once read, it runs to tens of MB
+    record = own.folder / "transistor_iip2.dat"
+    figures = twotone_figures(record, plan)
+    record.unlink()
+    return figures
+
+
+def loaded_twotones(workspace, base, codes, plan=SHORT):
+    """Loaded transistor two-tones at several codes, run side by side."""
+    codes = sorted(set(codes))
+    if not codes:
+        return {}
+    with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        results = pool.map(lambda code: loaded_twotone(workspace, base, code, plan), codes)
+        return dict(zip(codes, results))
+
+
+def at_code(parameters, shares, code):
+    """Model parameters at one trim code."""
+    return dict(parameters, share=shares[code])
+
+
+def solve_leakage(transistor, zero, probe, step, code_shares):
+    """Pair-offset difference at the balanced code and its change per unit share.
+
+    transistor, zero and probe map the two fit codes to IM2 phasors: the transistors', the model's
+    with equal pair offsets and the model's with the offsets probe apart at every code (step).
+    code_shares maps the codes to share - share_ref. Both unknowns are real, so the four real
+    equations are solved by least squares. Returns the difference, the change per share and the
+    relative residual.
+    """
+    codes = sorted(transistor)
+    if len(codes) != 2 or sorted(zero) != codes or sorted(probe) != codes:
+        raise RunError(f"leakage fit needs the same two codes in every set, got {codes}")
+    rows, target = [], []
+    for code in codes:
+        slope = (probe[code] - zero[code]) / step
+        if slope == 0:
+            raise RunError(f"code {code}: the model's IM2 does not move with the pair offsets")
+        rows.append([slope, slope * code_shares[code]])
+        target.append(transistor[code] - zero[code])
+    matrix = np.array(rows, dtype=complex)
+    stacked = np.vstack([matrix.real, matrix.imag])
+    wanted = np.concatenate([np.real(target), np.imag(target)])
+    (difference, per_share), *_ = np.linalg.lstsq(stacked, wanted, rcond=None)
+    misfit = stacked @ np.array([difference, per_share]) - wanted
+    residual = float(np.linalg.norm(misfit) / np.linalg.norm(wanted))
+    return float(difference), float(per_share), residual
+
+
+def fit_trim(workspace, parameters, shares, base, vcm, codes=TRIM_FIT_CODES, plan=SHORT):
+    """Fit the pair offsets and their change with the code to loaded transistor two-tones.
+
+    Returns the refitted parameters and the transistor figures by code.
+    """
+    transistor = loaded_twotones(workspace, base, codes, plan)
+    mean = (parameters["vos_p"] + parameters["vos_n"]) / 2
+    balanced = dict(parameters, vos_p=mean, vos_n=mean, offset_per_share=0.0)
+
+    # Model IM2 with equal offsets and with the probe difference, at each fit code
+    def model_im2(tag, difference, code):
+        values = dict(balanced, vos_p=mean + difference / 2, vos_n=mean - difference / 2)
+        return twotone(workspace, f"{tag}{code}", at_code(values, shares, code), vcm, plan=plan)["im2_phasor"]
+
+    zero = {code: model_im2("leakzero", 0.0, code) for code in codes}
+    probe = {code: model_im2("leakprobe", OFFSET_PROBE, code) for code in codes}
+    code_shares = {code: shares[code] - parameters["share_ref"] for code in codes}
+    difference, per_share, residual = solve_leakage(
+        {code: transistor[code]["im2_phasor"] for code in codes}, zero, probe, OFFSET_PROBE, code_shares)
+    print(f"trim leakage fit: offset difference {1e3 * difference:.4g} mV, {1e3 * per_share:.4g} mV per "
+          f"unit share, residual {100 * residual:.2g}%", flush=True)
+    fitted = dict(balanced, vos_p=mean + difference / 2, vos_n=mean - difference / 2,
+                  offset_per_share=per_share)
+    return fitted, transistor
 
 
 def equal_gain(parameters, held_gm):

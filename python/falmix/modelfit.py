@@ -15,7 +15,7 @@ TONES_START, TONES_LENGTH = 150e-9, 100e-9
 POINTS = 1 << 15
 
 # IF sweep: 10 ns segments after 30 ns, read over their last 5 ns
-SWEEP_LEVELS = [round(-0.7 + 0.1 * k, 2) for k in range(15)]
+SWEEP_LEVELS = [round(-0.42 + 0.06 * k, 2) for k in range(15)]
 SWEEP_COMMON = [0.02, -0.02]
 SEGMENT, FIRST = 10e-9, 30e-9
 
@@ -81,6 +81,31 @@ def pair_offsets(mean_offset, leak, lo_gate, vsw):
     slope = np.mean(1 / np.cosh(lo_gate * np.cos(theta) / vsw) ** 2)
     difference = -2 * leak.real * vsw / slope
     return mean_offset + difference / 2, mean_offset - difference / 2
+
+
+def swing(reference, offsets):
+    """Coefficient h2 of a conversion scaled by 1 + h2 v^2, and the fit's relative rms residual.
+
+    reference is a tone run with the IF pins at their common mode, offsets a list of (v, run) with
+    each pin held v away from it, the IFP pin above and the IFN pin below, at the same RF level.
+    """
+    if not offsets:
+        raise RecordError("no tone run with the pins held apart")
+    base = reference["fundamental"]
+    if not (math.isfinite(base) and base > 0):
+        raise RecordError(f"reference fundamental {base} is not a positive level")
+    squares, changes = [], []
+    for offset, run in offsets:
+        ratio = run["fundamental"] / base
+        if not (math.isfinite(offset) and offset != 0 and math.isfinite(ratio) and ratio > 0):
+            raise RecordError(f"swing run at {offset} V: fundamental ratio {ratio}")
+        squares.append(offset ** 2)
+        changes.append(ratio - 1)
+    squares, changes = np.array(squares), np.array(changes)
+    h2 = float(np.dot(squares, changes) / np.dot(squares, squares))
+    size = float(np.sqrt(np.mean(changes ** 2)))
+    residual = float(np.sqrt(np.mean((changes - h2 * squares) ** 2))) / size if size > 0 else 0.0
+    return h2, residual
 
 
 def read_sweep(path):

@@ -76,3 +76,15 @@ def search(run_at, codes=SEARCH_CODES):
     predicted = best_code(alpha, beta)
     chosen = pick_least({code: abs(at(code)["im2_phasor"]) for code in neighbours(predicted)})
     return dict(runs=runs, alpha=alpha, beta=beta, residual=residual, predicted=predicted, chosen=chosen)
+
+
+def choose(run_at):
+    """Trim code of least model IM2, with the model runs and the fit that chose it."""
+    return search(run_at)
+
+
+def continuous_null(alpha, beta):
+    """Real code at which alpha + beta code comes closest to zero."""
+    if beta == 0:
+        raise FitError("IM2 does not change with the code")
+    return float(-(alpha * np.conj(beta)).real / abs(beta) ** 2)
