@@ -11,26 +11,25 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 from falmix import model  # noqa: E402
 from falmix.blockruns import Workspace  # noqa: E402
 from falmix.sweep import run_codes, trim_steps  # noqa: E402
-from falmix.trim import fit_affine, least_of_sweep, search  # noqa: E402
+from falmix.trim import choose, search  # noqa: E402
 
 started = time.time()
 workspace = Workspace()
 vcm = model.corner_values()["vcm"]
 
-# Fit this sample at the balanced code
-parameters, _, shares, _ = model.fit_corner(workspace, levels=model.SAMPLE_LEVELS_DBM, held=False)
+# Fit this sample at the balanced code, then its leakage to loaded transistor two-tones
+parameters, _, shares, base = model.fit_corner(workspace, levels=model.SAMPLE_LEVELS_DBM, held=False)
+parameters, _ = model.fit_trim(workspace, parameters, shares, base, vcm)
 print(f"fit done after {time.time() - started:.0f} s", flush=True)
 
 # Model two-tone at every code in one run, and the least IM2 of the 32
 runs = run_codes(workspace, parameters, shares, vcm)
 print(f"sweep done after {time.time() - started:.0f} s", flush=True)
-magnitudes = [abs(run["im2_phasor"]) for run in runs]
-chosen = least_of_sweep(magnitudes)
+result = choose(lambda code: runs[code])
+chosen, alpha, beta = result["chosen"], result["alpha"], result["beta"]
 
 # The three-point search of a real die, read from the same runs
 searched = search(lambda code: runs[code])
-alpha, beta, residual = fit_affine(range(32), [run["im2_phasor"] for run in runs])
-print(f"affine residual {residual:.3g}")
 
 # Trim step and range from the shares
 steps = trim_steps(shares)

@@ -92,3 +92,25 @@ def search(run_at, codes=SEARCH_CODES):
     predicted = best_code(alpha, beta)
     chosen = pick_least({code: abs(at(code)["im2_phasor"]) for code in neighbours(predicted)})
     return dict(runs=runs, alpha=alpha, beta=beta, residual=residual, predicted=predicted, chosen=chosen)
+
+
+def choose(run_at):
+    """Trim code of least model IM2 over every code, with the runs and the affine fit about it.
+
+    run_at(code) returns a dict with the complex "im2_phasor" of one model run. The fit takes the
+    chosen code and its neighbours, because the shunt trim's step shrinks towards the top codes.
+    """
+    runs = {code: run_at(code) for code in range(32)}
+    chosen = least_of_sweep([abs(runs[code]["im2_phasor"]) for code in range(32)])
+    near = neighbours(chosen)
+    if len(near) < 3:
+        near = [chosen - 2, chosen - 1, chosen] if chosen == 31 else [chosen, chosen + 1, chosen + 2]
+    alpha, beta, residual = fit_affine(near, [runs[code]["im2_phasor"] for code in near])
+    return dict(runs=runs, alpha=alpha, beta=beta, residual=residual, predicted=chosen, chosen=chosen)
+
+
+def continuous_null(alpha, beta):
+    """Real code at which alpha + beta code comes closest to zero."""
+    if beta == 0:
+        raise FitError("IM2 does not change with the code")
+    return float(-(alpha * np.conj(beta)).real / abs(beta) ** 2)
