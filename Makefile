@@ -179,3 +179,18 @@ rc-check: all
 rc-gain: all
 	python3 benches/rccheck.py --configs-only --patience 9
 	signoff sim -j 1 build/rc/falmix_rc.toml gain --corner ff_hot --samples 0 --at vdd=1.32 --at iref=20e-6 --at vcm=0.7 --out build/rc/gain-ff_hot
+
+# Recorded long run: the trim search on the transistors of the 10 mismatch samples beside the
+# model's code, four ngspice at a time, reusing the runs kept in build/trim-transistors/cache
+TRIM_JOBS ?= 2
+NGSPICE_SLOTS ?= 4
+
+.PHONY: trim-transistors
+trim-transistors: all
+	FALMIX_NGSPICE_SLOTS=$(NGSPICE_SLOTS) signoff sim -j $(TRIM_JOBS) signoff/falmix.toml trimtransistors --corner tt --samples 10 --out build/signoff/trim-transistors
+	python3 benches/trimtransistors.py --table
+
+# Recorded long run: transistor gain through compression at tt and ss_hot, its P1dB beside the model's
+.PHONY: p1db-transistors
+p1db-transistors: all
+	signoff sim -j 2 signoff/falmix.toml p1dbtransistors --corner tt,ss_hot --out build/signoff/p1db-transistors

@@ -1,7 +1,8 @@
 falmix fit: transistor conversion gain at 50 MHz IF
 
-.include setup.spice
+* Defaults ahead of the setup, so that a level in the setup overrides them: ngspice keeps the last .param
 .param rf1_dbm=-30 rf1_hz=2.05e9 rf2_on=0 rf2_dbm=-200 rf2_hz=2.06e9 lo_on=1 lo_hz=2.0e9
+.include setup.spice
 
 * Close the loop and the LO path, load the pins with the next stage
 VLINK VCTRLA VCTRL 0

@@ -1,5 +1,6 @@
 """IM2 trim code search."""
 
+import cmath
 import math
 
 import numpy as np
@@ -76,3 +77,13 @@ def search(run_at, codes=SEARCH_CODES):
     predicted = best_code(alpha, beta)
     chosen = pick_least({code: abs(at(code)["im2_phasor"]) for code in neighbours(predicted)})
     return dict(runs=runs, alpha=alpha, beta=beta, residual=residual, predicted=predicted, chosen=chosen)
+
+
+def null_code(alpha, beta):
+    """Real code c of least |alpha + beta c|, unrounded and unclipped."""
+    alpha, beta = complex(alpha), complex(beta)
+    if not (cmath.isfinite(alpha) and cmath.isfinite(beta)):
+        raise FitError("alpha or beta is not finite")
+    if beta == 0:
+        raise FitError("beta is zero, so IM2 does not move with the code")
+    return -(alpha * beta.conjugate()).real / abs(beta) ** 2
