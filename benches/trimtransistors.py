@@ -96,8 +96,8 @@ def main():
         with lock:
             found = cache.get(code, key)
         if found is None:
-            started = time.time()
             with slot():
+                started = time.time()
                 folder.run("iip2.sp", "twotone", values, outputs=["iip2.dat"])
             record = folder.folder / "twotone_iip2.dat"
             figures = model.twotone_figures(record, PLAN)
