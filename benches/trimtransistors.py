@@ -54,7 +54,7 @@ def slot():
 
 def tabulate():
     paths = sorted(RESULTS.glob("sample_*.json"))
-    results = [read_result(path) for path in paths]
+    results = sorted((read_result(path) for path in paths), key=lambda result: result["sample"])
     for result in results:
         print("\n".join(sample_table(result)) + "\n")
     print("\n".join(summary_table(results)))
