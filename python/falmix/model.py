@@ -186,12 +186,14 @@ def solve_leakage(transistor, zero, probe, step, code_shares):
     return float(difference), float(per_share), residual
 
 
-def fit_trim(workspace, parameters, shares, base, vcm, codes=TRIM_FIT_CODES, plan=SHORT):
+def fit_trim(workspace, parameters, shares, base, vcm, codes=TRIM_FIT_CODES, plan=SHORT, transistor=None):
     """Fit the pair offsets and their change with the code to loaded transistor two-tones.
 
-    Returns the refitted parameters and the transistor figures by code.
+    transistor may hold figures of runs already made on the plan at the fit codes. Returns the
+    refitted parameters and the transistor figures by code.
     """
-    transistor = loaded_twotones(workspace, base, codes, plan)
+    if transistor is None:
+        transistor = loaded_twotones(workspace, base, codes, plan)
     mean = (parameters["vos_p"] + parameters["vos_n"]) / 2
     balanced = dict(parameters, vos_p=mean, vos_n=mean, offset_per_share=0.0)
 

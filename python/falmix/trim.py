@@ -1,5 +1,6 @@
 """IM2 trim code search."""
 
+import cmath
 import math
 
 import numpy as np
@@ -110,7 +111,10 @@ def choose(run_at):
 
 
 def continuous_null(alpha, beta):
-    """Real code at which alpha + beta code comes closest to zero."""
+    """Real code c of least |alpha + beta c|, unrounded and unclipped."""
+    alpha, beta = complex(alpha), complex(beta)
+    if not (cmath.isfinite(alpha) and cmath.isfinite(beta)):
+        raise FitError("alpha or beta is not finite")
     if beta == 0:
-        raise FitError("IM2 does not change with the code")
-    return float(-(alpha * np.conj(beta)).real / abs(beta) ** 2)
+        raise FitError("beta is zero, so IM2 does not move with the code")
+    return float(-(alpha * beta.conjugate()).real / abs(beta) ** 2)
