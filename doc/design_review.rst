@@ -66,7 +66,9 @@ Findings on the first plan
      - serious
      - Model IM2 from three codes, direct runs at the chosen code and its neighbours, and the
        full sweep as a make target.
-     - ``trim``, 10 samples at tt: codes 16 to 26, IIP2 70.31 to 95.85 dBm. The full sweep (``make trim-sweep``) chose the same code and the same IIP2 on every sample of the earlier core, and was not rerun on the rewired one.
+     - Superseded by DR26: ``trim`` now runs all 32 codes in one ngspice run with a model instance a
+       code, about a minute a sample. On the model before the refit it chose the same code as the
+       three-point search on every one of the 10 samples at tt.
    * - DR8
      - With linear loads the model reports compression near -7 dBm where the transistors
        compress near -14 dBm.
@@ -238,24 +240,33 @@ extraction), and the RC figures from ``make rc-check``.
      - blocking
      - Fit the pair-offset leakage where the trim acts, VCTRL from a closed-loop run with the LO
        on, and the step's factor from the transistor two-tone.
-     - Open.
+     - The missing term was the DC current that each code adds to the IFP PMOS, which moves the
+       transistors' IM2 about half a share step the other way. The model now moves its pair offsets with
+       the share, fitted to loaded transistor two-tones at codes 15 and 23. ``iip2check`` (tt, samples 1
+       and 2): model nulls 3.20 and 16.19 against the transistors' 3.12 and 16.21 from
+       ``make trim-transistors``; transistor IIP2 at the model's codes 4 and 16 is 71.37 and 85.31 dBm.
    * - DR24
      - Model IIP3 reads 1.4 to 2.8 dB above the transistor two-tones at four corners.
      - serious
      - Pin load over the two-tone's swing, VCTRL with the LO on, and a swing term in the
        conversion.
-     - Open.
+     - ``model``: +4.75 dBm at tt and +2.65 dBm at ss_hot against the transistors' +3.39 and
+       +1.39 dBm (``twotone``), 1.36 and 1.26 dB high. The row ``iip3_model_error`` (1.5 dB) runs in
+       ``twotone`` at tt and ss_hot. The other corners were not rerun against ``make twotone-CORNER``.
    * - DR25
      - No test catches a sign error in the leakage or in the share split.
      - serious
      - A known-answer chain test through the leakage, the offsets, the shares and the search.
-     - Open.
+     - ``tests/test_trimchain.py``: synthetic tanh pairs with offsets of both signs land on the known
+       null, and a swapped leakage sign or share split lands on the wrong side and fails.
    * - DR26
      - The trim bench searches three codes where the specification sweeps them, and the planted
        trim fault is caught only by that shortcut.
      - serious
      - Sweep all 32 codes on the model, and plant a slip that the sweep catches.
-     - Open.
+     - ``trim`` sweeps all 32 codes in one model run. The planted long trim resistors
+       (``tests/faults/trim_resistors_long.patch``) fail the row ``iip2_range`` (51.46 dBm at sample 2 on
+       the model before the refit). The reversed bus is no longer caught and is listed.
    * - DR27
      - The drawn core carries milliamps through single via cuts, 1.4 to 6.7 times the kit's
        current-density limits.
@@ -331,12 +342,15 @@ extraction), and the RC figures from ``make rc-check``.
      - serious
      - State what was measured beside the published comparison, and give the PDHC share row its
        three recorded attempts.
-     - Open.
+     - The datasheet gives the RF path's coupled-over-held IIP3 (+0.23 to +0.75 dB at -20 dBm,
+       -1.31 to +0.74 dB at -26 dBm, ``make rfpath-pdhc``) and the model's share beside the published
+       comparison. ``pdhc_share`` carries its three attempts as out of reach.
    * - DR36
      - The trim code is found on a model of a simulated sample, with no procedure for a die.
      - serious
      - A measured three-point procedure on the transistors.
-     - Open.
+     - ``make trim-transistors`` on 10 samples at tt: nine samples reach 67.04 to 90.78 dBm at the
+       procedure's code; sample 6 needs a null near code -22 and stays at 46.72 dBm (listed).
    * - DR37
      - The results of this table were stale.
      - minor
@@ -346,13 +360,16 @@ extraction), and the RC figures from ``make rc-check``.
      - P1dB comes from the model alone.
      - minor
      - Transistor compression at tt and ss_hot, recorded.
-     - Open.
+     - ``signoff sim signoff/falmix.toml p1dbtransistors --corner tt,ss_hot``: -6.28 and -7.84 dBm
+       on the transistors against -4.73 and -5.67 dBm on the model.
    * - DR39
      - A three-point transistor trim inside CI takes it past two hours.
      - blocking
      - In CI only the model's code and its neighbours on the transistors; the procedure as a make
        target.
-     - Open.
+     - ``iip2check`` runs the transistors at the model's code and its neighbours (the fit's runs at
+       codes 15 and 23 count); the procedure is ``make trim-transistors``. CI time is in
+       ``signoff/pending`` (``ci_time``).
    * - DR40
      - gm's ground sized for current density alone is about 2.8 ohm, and a replica fix inside
        the bias schematic cannot act on the core.
@@ -376,13 +393,16 @@ extraction), and the RC figures from ``make rc-check``.
      - A row of codes within one of each other passes the rejected model.
      - serious
      - Rows on the transistors' IIP2 at the model's code.
-     - Open.
+     - Rows ``iip2_transistor_trimmed`` (at least 60 dBm), ``trim_neighbour_margin`` (within 3 dB of the
+       better neighbour) and the stretch row ``trim_null_distance`` (0.5 code). Sample 1 gave -4.13 dB
+       of margin at code 4, within what the runs resolve near 75 dBm (listed).
    * - DR43
      - The shunt trim's step shrinks towards the top codes, so the LSB and range bounds cannot
        both hold as stated.
      - minor
      - State the LSB at code 15 and the range at the end codes.
-     - Open.
+     - ``trim`` prints the LSB at code 15 (0.180 to 0.222%) and the range at codes 0 and 31
+       (-3.20 to -2.80% and +2.67 to +3.06%) on 10 samples at tt.
 
 Crossings
 ---------

@@ -3,8 +3,10 @@
 falmix is a double-balanced Gilbert-cell downconversion mixer for the receive path of a low-IF
 radio on IHP SG13G2. It converts a 2 GHz RF input to a 500 kHz IF from a 1.2 V supply
 (1.08 to 1.32 V, -40 to 85 C). Its transconductor carries post-distortion harmonic cancellation
-(PDHC): a cross-coupled pair in weak inversion at the transconductor drains cancels the pair's
-third-order distortion. The IF load is rsil resistors with degenerated PMOS current sources, a
+(PDHC): a cross-coupled pair in weak inversion at the transconductor drains, driven from the
+opposite side. In the RF path alone it raises IIP3 by 0.23 to 0.75 dB with -20 dBm tones, and in
+the whole mixer, whose IIP3 the IF swing bounds, it moves the model's IIP3 by less than 0.1 dB,
+which is about what the published design gains from the PDHC alone (datasheet, Design). The IF load is rsil resistors with degenerated PMOS current sources, a
 fast common-mode loop holds the IF at 0.7 V, and a 5-bit pin-programmed trim balances the load
 for IIP2.
 
@@ -121,8 +123,11 @@ ss_hot two-tone at the top of the IREF and VCM ranges (22 uA, 0.725 V). `make rc
 drawn core's wiring: it runs `op` and a closed-loop trim deck on signoff's RC extraction of the core
 and on the capacitance-only one at ss_hot, ff_hot and ss_hot_bcs, and prints the differences
 against their targets. `make rc-gain` runs the gain bench on the RC extraction at ff_hot, which
-takes about an hour. `make trim-sweep` runs every trim code through the model on the 10
-mismatch samples, and `make datasheet` draws the datasheet's plots from the last sign-off run
+takes about an hour. `make trim-transistors` runs the production trim procedure (codes 7, 15 and 23,
+the null, then the nearest code and its neighbours) on the transistors of the 10 mismatch samples
+beside the model's code, in about two and a half hours with four runs at a time, keeping each
+transistor run in `build/trim-transistors/cache`. `make p1db-transistors` measures the
+transistors' 1 dB compression at tt and ss_hot beside the model's. `make datasheet` draws the datasheet's plots from the last sign-off run
 (it needs matplotlib, which CI does not install because CI does not draw them).
 
 The IP has no logic. The trim is five static pins through inverters inside the load, and nothing

@@ -20,9 +20,19 @@ The transconductor carries post-distortion harmonic cancellation (PDHC). A cross
 the opposite X node and biased at VBA, a diode-connected replica fed from IREF, so the pair runs
 in weak inversion at about 13 uA mean with the LO running. Driven from the opposite side, its
 third-order current opposes that of the gm pair. Because the running LO lifts the X nodes, the
-gates take their DC level from VBA and not from the X nodes. In this design the IF swing, not the
-transconductor, bounds IIP3, and the PDHC pair changes the model's IIP3 at equal gain by -0.02 to
-+0.07 dB over the corners.
+gates take their DC level from VBA and not from the X nodes.
+
+What the PDHC does was measured in two places. In the RF path alone, with the IF pins held
+(`make rfpath-pdhc`, schematic, five corners), coupling the pair raises IIP3 over the pair held at
+VBA by +0.23 to +0.75 dB with -20 dBm tones, and by -1.31 dB (ss_cold) to +0.74 dB with -26 dBm
+tones, where the third-order term alone sets IM3. It also raises the gain by 0.12 to 0.25 dB. In
+the whole mixer the IF swing, not the transconductor, bounds IIP3, and the pair changes the
+model's IIP3 at equal gain by -0.02 to +0.07 dB over the corners. The published 0.13 um design
+reports a like share for the PDHC alone: 0.1 to 0.2 dB of IIP3 (Cordova Vivas, Design of CMOS
+Active Downconversion Mixers for Gigahertz Multi-Band and Multiple-Standard Operation, Table
+4.6), with the rest of its gain in IIP3 from an LC filter at the switches and dynamic current
+injection, which this IP leaves out. The project's row on the PDHC share therefore stays unmet
+and is printed as out of reach.
 
 The drawn unit is the core (gm, PDHC pair, quad and load), laid out with a common-centroid quad
 and measuring 195.9 x 217.7 um. The RF termination, LO buffer, common-mode loop and bias stay as
@@ -99,8 +109,8 @@ and -40 C, bcs resistors and capacitors). Unless another command is named, the r
 | CMFB unity-gain frequency | at least 5 MHz | 10.9 MHz (ss_hot_bcs) to 16.1 MHz, 11.6 MHz at ff_cold | extracted | `stb`, five corners and ss_hot_bcs |
 | Power from VDD | at most 10 mW | 6.67 mW | extracted | `gain`, tt |
 | IIP3, transistor two-tone | at least -3 dBm | +3.39 dBm at tt, +1.39 dBm at ss_hot | extracted | `twotone`, tt and ss_hot |
-| IIP3 of the RF path with the PDHC coupled over the PDHC held, -20 dBm tones | reported | +0.20 to +0.54 dB | schematic | `make rfpath-pdhc`, five corners, R_D of 4.2 kohm |
-| The same with -26 dBm tones | reported | -1.24 dB (ss_cold) to +0.43 dB | schematic | `make rfpath-pdhc`, five corners, R_D of 4.2 kohm |
+| IIP3 of the RF path with the PDHC coupled over the PDHC held, -20 dBm tones | reported | +0.23 dB (ff_hot) to +0.75 dB | schematic | `make rfpath-pdhc`, five corners, IF pins held |
+| The same with -26 dBm tones | reported | -1.31 dB (ss_cold) to +0.74 dB | schematic | `make rfpath-pdhc`, five corners, IF pins held |
 | Output IP3 of the whole mixer with the PDHC coupled over the PDHC held | reported | +0.25 dB (6.77 against 6.52 dBV) | schematic | `make twotone-compare`, tt, R_D of 4.2 kohm |
 | DSB noise figure at 500 kHz, estimate | at most 14 dB (stretch) | 12.86 dB (ff_cold) to 18.60 dB (ss_hot_bcs), 15.95 dB at tt, missed | extracted | `noise`, five corners and ss_hot_bcs |
 | IF common mode and margins at the ends of the IREF and VCM ranges | within 25 mV of VCM, margins at least 50 mV | within 5.4 mV of VCM, margin at least 72.5 mV | extracted | `op` and `cm`, ff_cold and ss_hot |
@@ -268,9 +278,10 @@ RF voltage on one side and v_LO = V(LOP) - V(LON). Then
 
 ```
 i+ = a1 v + a2 v^2 + a3 v^3 + a5 v^5,    i- = the same at -v
-s+ = tanh((g_LO v_LO - V_os+) / V_sw),   s- = tanh((g_LO v_LO - V_os-) / V_sw)
-I(IFP) = i+ (1 + s+)/2 + i- (1 - s-)/2
-I(IFN) = i+ (1 - s+)/2 + i- (1 + s-)/2
+d = k_os (share(code) - share_ref)
+s+ = tanh((g_LO v_LO - V_os+ - d/2) / V_sw),   s- = tanh((g_LO v_LO - V_os- + d/2) / V_sw)
+I(IFP) = (1 + h2 u+^2) (i+ (1 + s+)/2 + i- (1 - s-)/2)
+I(IFN) = (1 + h2 u-^2) (i+ (1 - s+)/2 + i- (1 + s-)/2)
 I_L(u) = b1 u + b2 u^2 + b3 u^3 + b4 u^4 + b5 u^5   for each pin, u = V(pin) - VCM
 e = (V(IFP) + V(IFN))/2 - VCM
 y + (1 / (2 pi f_p)) dy/dt = 2 b1 T0 e
@@ -278,7 +289,9 @@ I(IFP) += share(code) y,   I(IFN) += (1 - share(code)) y
 ```
 
 Both sides share one polynomial, each driven by its own half of the RF voltage, and each
-switching pair has its own offset V_os, with a common tanh width V_sw. Each pin is loaded by I_L, which continues along its slope beyond
+switching pair has its own offset V_os, with a common tanh width V_sw. Each pin's quad current is
+scaled by 1 + h2 u^2 of its own swing u, and the pair offsets move apart with the trim's share,
+because each code also steps the IFP side's PMOS current. Each pin is loaded by I_L, which continues along its slope beyond
 the fitted range V_low to V_high, by C_L to ground and by R_D across the pins. The common-mode
 loop is one pole with DC gain T0, and its correction current y is split between the pins by the
 IFP side's share of the PMOS transconductance at the trim code. The RF and LO inputs are
@@ -289,12 +302,14 @@ Every parameter is fitted from block runs at the same corner and mismatch sample
 
 | parameter | fitted from | deck |
 |---|---|---|
-| VCTRL for the other runs | operating point with the loop closed | `op.sp` |
+| VCTRL and IF common mode for the other runs | closed-loop run with the LO on and the pins loaded, over 100 LO cycles | `running.sp` |
 | V_sw, and the mean of V_os+ and V_os- | quad currents against a DC gate voltage, with each gm side raised in turn | `quad.sp` |
-| V_os+ - V_os- | the share of the common-mode IM2 current at f2 - f1 that leaves the quad as a differential current with the LO running | `rftones.sp` |
+| V_os+ - V_os- at code 15 and its change k_os per unit share (trim and iip2check) | loaded, closed-loop transistor two-tones at codes 15 and 23, -20 dBm tones at 2.05 and 2.0504 GHz, complex IM2 at 400 kHz | `iip2.sp` |
+| V_os+ - V_os- (model bench) | the share of the common-mode IM2 current at f2 - f1 that leaves the quad as a differential current with the LO running | `rftones.sp` |
+| h2 | RF tones with the IF pins held at 0.08 and 0.16 V offsets | `rftones.sp` |
 | T0, f_p, C_L | loop gain broken at VCTRL with the quad held in one state, and the pin impedance | `loop.sp` |
 | share(code) | the IFP side's share of the PMOS transconductance at every code | `shares.sp` |
-| b1 to b5, V_low, V_high, R_D | IF pin currents against differential and common-mode pin voltage with the LO running | `ifsweep.sp` |
+| b1 to b5, V_low, V_high, R_D | IF pin currents against differential (0.21 V a side, the two-tone's swing) and common-mode pin voltage with the LO running | `ifsweep.sp` |
 | a1, a2, a3, a5, g_LO, r_rf, r_lo | two RF tones at 2.05 and 2.06 GHz against 2.0 GHz at three levels, IF pins and VCTRL held, with the PDHC coupled and again held | `rftones.sp` |
 | transistor gain for the comparison | the whole mixer at 50 MHz IF | `gain.sp` |
 
@@ -303,17 +318,49 @@ Every parameter is fitted from block runs at the same corner and mismatch sample
 The trim balances the load for IIP2. It shunts the IFP side's PMOS source degeneration with five
 binary-weighted rppd branches, each switched by a PMOS, and raising the code raises the IFP side's
 share of the loop's correction current. The IFN side has the same network held at code 15.
+Because the shunt compresses the degeneration, the step shrinks towards the top codes.
 
-The code is found on the model. In the sign-off, bench `trim` searches it for each of the 10
-fixed-seed mismatch samples at tt. It fits the sample's model at code 15, runs model
-two-tones at codes 7, 15 and 23, and fits the complex IM2 phasor at f2 - f1 as
-IM2(code) = alpha + beta code. The code of least |alpha + beta code| over 0 to 31 is then run on
-the model together with its neighbours, and the one with the least IM2 is kept. A sample whose
-code ends at 0 or 31 has run out of range.
+| trim figure (model fit of the shares, 10 samples at tt, `trim`) | value |
+|---|---|
+| LSB, code 15 to 16, of the IFP side's PMOS transconductance | 0.180 to 0.222% |
+| range at code 0 | -3.20 to -2.80% |
+| range at code 31 | +2.67 to +3.06% |
 
-On the 10 samples the search chose codes 8 to 22 and gave 70.26 to 79.95 dBm (model). The full
-sweep of all 32 codes on every sample (`make trim-sweep`, 20 minutes on 8 cores) chose the same
-code with the same IIP2 on each of them.
+### Production procedure
+
+On a die the code is found by measurement, because no model of that die exists. Apply two tones
+400 kHz apart, read the complex IM2 at f2 - f1 at codes 7, 15 and 23, fit
+IM2(code) = alpha + beta code, and measure the code nearest the null and its two neighbours. Keep
+the code with the least IM2. `make trim-transistors` runs this procedure on the transistors of the
+10 mismatch samples at tt (extracted core, -20 dBm tones at 2.05 and 2.0504 GHz against 2.0 GHz):
+
+| sample | null | code kept | IIP2 there | IIP2 at code 15 |
+|---|---|---|---|---|
+| 1 | 3.12 | 3 | 75.50 dBm | 50.44 dBm |
+| 2 | 16.21 | 16 | 85.31 dBm | 69.15 dBm |
+| 3 | 26.51 | 28 | 90.78 dBm | 52.25 dBm |
+| 4 | 22.54 | 23 | 73.23 dBm | 53.36 dBm |
+| 5 | 17.88 | 18 | 79.92 dBm | 63.37 dBm |
+| 6 | -22.43 | 0 | 46.72 dBm | 41.70 dBm |
+| 7 | 20.24 | 20 | 80.72 dBm | 54.26 dBm |
+| 8 | 18.54 | 18 | 83.65 dBm | 63.36 dBm |
+| 9 | 5.03 | 5 | 77.45 dBm | 52.40 dBm |
+| 10 | 9.86 | 9 | 67.04 dBm | 53.22 dBm |
+
+The procedure brings nine samples to 67.0 dBm or more. Sample 6 needs a null near code -22, out of
+the trim's range, and stays at 46.72 dBm, under the specification's 55 dBm, so the trim's range
+does not cover the ten samples. One code from the best costs 11 to 17 dB (samples 2, 5 and 7 go
+to 67.8 to 69.2 dBm), and each doubling of the distance to the null about another 6 dB. The runs
+took 6.3 to 8.5 minutes each, and the ten samples 2 h 27 min with four runs at a time.
+
+### Design-time sweep
+
+In the sign-off, bench `trim` fits each sample's model, including the pair-offset leakage and
+its change with the code from loaded transistor two-tones at codes 15 and 23, then runs a model
+two-tone at all 32 codes (one ngspice run with an instance a code) and keeps the code with the
+least IM2, as the specification asks. It also prints the code that the three-point procedure
+would choose from the same runs. Bench `iip2check` checks the model's code on the transistors of
+samples 1 and 2 at the model's code and its two neighbours.
 
 ## Logic
 

@@ -412,6 +412,62 @@ main mechanism, and the trim removes them in both. What remains on the transisto
 more, comes from a mechanism the model leaves out, and the margin to the 55 dBm row is held by
 the transistors' own figure, which `iip2check` prints on two samples in every sign-off run.
 
+**Model IM2 step per trim code two to three times the transistors'.** The model split the loop's
+correction current by the PMOS shares, and that split was right: on mismatch samples 1 and 2 at
+code 15 the transistors' (g_P + g_N) VCTRL at 400 kHz gives 20.3 and 19.0 uA of correction, the
+model's loop state 21.9 uA, and the differential part per code 1.96e-8 A against 2.1e-8 A. What
+the model lacked is the DC current that each code adds to the IFP side's PMOS (about 1.1 uA a
+code at fixed VCTRL). Injecting the 8.96 uA of codes 15 to 23 into IFP at code 15 moved the
+transistors' IM2 by about half a share step the other way, so the net step was 3.3e-6 and
+4.5e-6 V a code against the model's 9.5e-6 V. The device path behind it is not isolated. The
+model now moves its pair-offset difference with the share (`offset_per_share`), and the offset
+difference at code 15 and its change per share are fitted to loaded, closed-loop transistor
+two-tones at codes 15 and 23 (`model.fit_trim`, IM2 at 400 kHz, -20 dBm tones). The model's
+nulls then fall within 0.08 code of the transistors' three-point nulls on samples 1 and 2
+(`signoff sim signoff/falmix.toml iip2check --corner tt --samples 2`).
+
+**VCTRL taken with the LO off.** With the LO running VCTRL sits 10.6 mV lower at tt (0.7663
+against 0.7769 V), so the fits held the PMOS at the wrong current. Every fit now holds VCTRL and
+the IF common mode from `benches/fit/running.sp`, a closed-loop run with the LO on and the pins
+loaded, averaged over 100 LO cycles.
+
+**Model IIP3 2.5 dB above the transistors at tt.** The pin load was one polynomial over 0.35 V a
+side while the two-tone swings each pin by about 0.15 V. With the load fitted over 0.21 V a side
+and a swing term h2 in the conversion (about -0.13 /V^2, from tone runs with the pins held at
+0.08 and 0.16 V offsets), the model gives +4.75 dBm at tt and +2.65 dBm at ss_hot against the
+transistors' +3.39 and +1.39 dBm (`signoff sim signoff/falmix.toml model`). Most of the change
+comes from the narrower load fit. The 1 dB target is still missed by about 0.3 dB.
+
+**Trim range too short for mismatch sample 6.** The transistor trim procedure (`make
+trim-transistors`) puts the IM2 null of sample 6 near code -22, because its IM2 at code 15 is
+about 1.1e-4 V and a code moves it by about 2.4e-6 V. Code 0 gives 46.72 dBm on the transistors,
+under the specification's 55 dBm. The other nine samples reach 67.0 to 90.8 dBm at the
+procedure's code. A wider range at the same LSB needs a sixth trim bit or a second, coarse
+network, which is a change of the drawn load and is not made yet.
+
+**Model P1dB 1.6 to 2.2 dB above the transistors.** The transistors compress at -6.28 dBm at tt
+and -7.84 dBm at ss_hot, the model at -4.73 and -5.67 dBm (`signoff sim signoff/falmix.toml
+p1dbtransistors --corner tt,ss_hot`). At ss_hot the model's gain rises 0.16 dB before it
+compresses, which the transistors do not show. The model's swing terms are fitted at the
+two-tone's swing, not at compression.
+
+**Sweep records resampled 2.7 dB low.** The 32-code sweep keeps only a 2^16-point output grid
+(`.options interp`), where the 2 GHz tones sit near a third of the sample rate, and linear
+resampling onto a finer grid read them 2.7 dB low. Each code's record is read on its own grid
+samples, and ngspice lays that grid from the start of the saved span, so the span starts a
+whole number of grid steps before the window.
+
+**A drawn-only trim slip does not survive the build.** The planted long trim resistors first
+changed only the layout, and `signoff extract` refused the layout in LVS, which counts as no
+catch. The patch changes the schematic leaf and the layout script together, and the fault's
+build is `make`.
+
+**The reversed trim bus is no longer caught.** With the trim bench sweeping all 32 codes, the
+sweep reaches the same load settings at permuted codes (samples 1 and 2: codes 17 and 11 at
+75.93 and 77.18 dBm), so `tests/faults/trim_bits_reversed.patch` stays in the tree and is listed
+as a miss in `signoff/pending`. The three-point search would have failed it (61.90 and
+44.50 dBm at code 1).
+
 ## Planted faults
 
 **A second circuit fault that moves a model figure.** A fault must fail a row that the clean
