@@ -74,7 +74,10 @@ Findings on the first plan
        compress near -14 dBm.
      - minor
      - Swing budget with the PMOS and quad in saturation, and output swing limits in the model.
-     - The model's pin loads are fitted with the LO running over 0.35 V either way a pin. ``model`` P1dB: -5.67 dBm (ss_hot) to -3.32 dBm. The transistor single-tone sweep against it was not run.
+     - The model's pin loads are fitted with the LO running over 0.21 V either way a pin, the
+       two-tone's swing. The transistor sweep (``signoff sim signoff/falmix.toml p1dbtransistors
+       --corner tt,ss_hot``) compresses at -6.28 and -7.84 dBm, 1.56 and 2.17 dB below the model
+       (listed).
 
 Cases from the second review
 ----------------------------
