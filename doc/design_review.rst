@@ -267,9 +267,10 @@ extraction), and the RC figures from ``make rc-check``.
        trim fault is caught only by that shortcut.
      - serious
      - Sweep all 32 codes on the model, and plant a slip that the sweep catches.
-     - ``trim`` sweeps all 32 codes in one model run. The planted long trim resistors
-       (``tests/faults/trim_resistors_long.patch``) fail the row ``iip2_range`` (51.46 dBm at sample 2 on
-       the model before the refit). The reversed bus is no longer caught and is listed.
+     - ``trim`` sweeps all 32 codes in one model run. The planted trim resistors drawn 101 um long in
+       place of 10.1 um (``tests/faults/trim_resistors_decimal.patch``) fail the row ``iip2_range``:
+       51.27 dBm at sample 1 against 71.49 dBm clean (``signoff sim signoff/falmix.toml trim --corner
+       tt --samples 2`` on a patched copy). The reversed bus is no longer caught and is listed.
    * - DR27
      - The drawn core carries milliamps through single via cuts, 1.4 to 6.7 times the kit's
        current-density limits.

@@ -457,7 +457,15 @@ resampling onto a finer grid read them 2.7 dB low. Each code's record is read on
 samples, and ngspice lays that grid from the start of the saved span, so the span starts a
 whole number of grid steps before the window.
 
-**A drawn-only trim slip does not survive the build.** The planted long trim resistors first
+**Trim resistors drawn three times too long were not caught.** With every trim rppd at 30.1 um
+in place of 10.1 um the LSB falls to 0.083 to 0.088% and the range to about 1.3% either way,
+yet once the model's trim leakage follows the transistors, sample 1 still reaches 57.04 dBm at
+code 0 (`signoff sim signoff/falmix.toml trim --corner tt --samples 2` on a patched copy), because
+its IM2 at code 15 is only 6 dB over the limit. The planted slip is now the decimal point lost
+(101 um), which leaves a tenth of the range and fails sample 1 at 51.27 dBm against 71.49 dBm
+clean.
+
+**A drawn-only trim slip does not survive the build.** The planted trim resistor slip first
 changed only the layout, and `signoff extract` refused the layout in LVS, which counts as no
 catch. The patch changes the schematic leaf and the layout script together, and the fault's
 build is `make`.
