@@ -407,6 +407,12 @@ extraction), and the RC figures from ``make rc-check``.
      - State the LSB at code 15 and the range at the end codes.
      - ``trim`` prints the LSB at code 15 (0.180 to 0.222%) and the range at codes 0 and 31
        (-3.20 to -2.80% and +2.67 to +3.06%) on 10 samples at tt.
+   * - DR56
+     - A code found at 27 C, 1.2 V can give less IIP2 than code 15 at the temperature and
+       supply ends.
+     - minor
+     - The datasheet gives trimmed IIP2 at 27 C, 1.2 V only.
+     - Every trim run is at tt.
 
 Crossings
 ---------

@@ -84,7 +84,9 @@ the LO swing at the crossing corner is 0.477 V, under its 0.5 V. Below 16 uA at 
 PMOS turns off and the IF common mode leaves its window.
 
 Hold the trim pins at VDD or VSS. They drive static inverters inside the load and draw no DC
-current. You set the code once, after the trim search below, and leave it.
+current. You set the code once, after the trim search below. Its IIP2 is shown at 27 C and 1.2 V
+only, and it does not hold over temperature and supply: at 85 C with 1.08 V, and at -40 C with
+1.32 V, a code kept from 27 C can leave IIP2 below that of code 15 and below 55 dBm.
 
 ## Results
 
