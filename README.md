@@ -109,11 +109,11 @@ make && signoff run signoff/falmix.toml
 ```
 
 `bash .ci/run` does both, runs the unit tests (`make test`) and prints `signoff/pending`. On a
-clean clone with 8 cores and an empty HOME it took 54 min 40 s (252 min of CPU): about 2 min for
-the build, the unit tests and `signoff/core.toml`, 44.7 min of `signoff/falmix.toml` benches,
-whose critical path is the two transistor two-tones (about 33 minutes each beside the other
-runs), then 8.1 min of planted faults, most of it the trim search on 10 samples. This is almost
-twice the 30 minutes that CI aims at. One run of each bench at tt took, on the earlier core:
+clean clone with 8 cores and an empty HOME it took 92 min 25 s: about 2.5 min for the set-up,
+the build, the unit tests and `signoff/core.toml`, 76.4 min of `signoff/falmix.toml` benches,
+whose critical path is the two transistor two-tones (37 and 38 minutes, started about 40 minutes
+in beside the trim and iip2check runs), then 13.6 min of planted faults. This is three times the
+30 minutes that CI aims at. One run of each bench at tt took, on the earlier core:
 `twotone` 1710 s alone, `iip2check` 968 s a sample, `tone` 559 s, `model` 341 s a corner, `cm`
 188 s, `startup` 169 s, `trim` 164 s a sample, `gain` 86 s, `kick` 7 s, and `stb`, `op` and
 `noise` about a second each.
